@@ -1,12 +1,12 @@
 Limiter loop gain while limiting
 
-* multiplier output at 1 V input
+* feed the output as the multiplier does at 1 V input
 * The source is the 8 V open-circuit level of four doubler stages at 1 V peak. At the lowest
 * resistances it is lowered to keep the current near the 1 mA that the multiplier can give.
 Vsrc src 0 8
 Rsrc src VOUT 1k
 
-* output capacitor, 20 pF
+* load the output with 20 pF
 XC1 0 VOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC2 0 VOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XC3 0 VOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -14,7 +14,7 @@ XC4 0 VOUT sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 xlim VOUT 0 limiter
 
-* loop break at the shunt gate
+* break the loop at the shunt gate
 * Vinj sits across the cell's gate strap, which it shorts, so it acts as a series source
 * between the sense node and the shunt gates. Both injections are zero at DC.
 Vinj xlim.gate xlim.sense dc 0 ac 0
@@ -26,6 +26,7 @@ set worst = 1000
 set unresolved = 0
 set point = 0
 
+* sweep the source resistance
 * Loop state lives in shell variables, since every analysis opens a new plot.
 foreach rs 1e3 3e3 1e4 3e4 1e5 3e5 1e6
   let vs = 1.6 + $rs*1e-3
@@ -63,7 +64,7 @@ foreach rs 1e3 3e3 1e4 3e4 1e5 3e5 1e6
   let gain_top = gain[length(gain) - 1]
   echo "point $point: loop gain $&gain_low dB at 10 Hz, peak $&gain_peak dB, $&gain_top dB at 10 GHz"
 
-  * margin at each unity crossing
+  * find the margin at each unity crossing
   * Crossings are found by hand, since a failed measure would void the run.
   let lf = log10(real(frequency))
   let worst_so_far = $worst

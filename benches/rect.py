@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-IP rectifier bench"""
 
+import json
 import math
 import os
 import subprocess
@@ -21,8 +22,12 @@ SOURCE_OHMS = 50.0
 OUTPUT_SIDE_UM = 100
 VOUT_EXPECTED = 0.72
 SWEEP_STEP = 0.01
-FIT_LOW = -0.2
-FIT_HIGH = 0.15
+# The fit takes the forward region, where the carrier's crests do their work. A native's
+# drain-coupled channel makes the slope at the cold corners steeper than phi_t, so the
+# ideality factor is an effective one and may fall below 1.
+FIT_LOW = 0.0
+FIT_HIGH = 0.12
+IDEALITY_RANGE = (0.6, 8.0)
 
 # Highest-output code of the transistor sweep at tt, first condition (results/sweep_tt.md).
 FIXED_CODE = 7
@@ -167,7 +172,7 @@ def characterise(conditions):
         middle = table[f"v(xm{stage}.a{stage})"]
         for number, drop in ((2 * stage - 1, level - middle), (2 * stage, middle - (level - sweep))):
             chosen = (drop > FIT_LOW) & (drop < FIT_HIGH)
-            i_s, ideality = diode.fit_diode(drop[chosen], current[chosen], conditions["temp"])
+            i_s, ideality = diode.fit_diode(drop[chosen], current[chosen], conditions["temp"], IDEALITY_RANGE)
             results.append((number, i_s, ideality))
     return results
 
@@ -257,9 +262,14 @@ def main():
     # Characterise the diodes
     fits = characterise(conditions)
     units = 1 + conditions["code"]
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "code": conditions["code"], "diodes": {}}
     for number, i_s, ideality in fits:
         print(f"d{number}_unit_is_na = {i_s / units * 1e9:.5g}")
         print(f"d{number}_n = {ideality:.4g}")
+        record["diodes"][f"D{number}"] = {"unit_is_a": i_s / units, "n": ideality}
+    if os.environ.get("PICO_STEPS") == "characterise":
+        (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
+        return
 
     # Run the whole IP
     table, peak = simulate(conditions)
@@ -273,6 +283,9 @@ def main():
     timing = waveform.ready_timing(t, vout, table["v(ready)"])
 
     # Report the figures
+    record.update(vin_pk=peak, vout=level, efficiency=waveform.efficiency_percent(load_power, input_power),
+                  t_ready=timing["t_ready"], ready=timing["ready"], false_ready=timing["false_ready"])
+    (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
     print(f"vin_pk = {peak:.5g}")
     print(f"code = {conditions['code']}")
     print(f"vout = {level:.5g}")

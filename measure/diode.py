@@ -29,7 +29,7 @@ def _solve(ideality, v, i, phi_t):
     return float(saturation), float(cost)
 
 
-def fit_diode(v, i, temp_c):
+def fit_diode(v, i, temp_c, ideality_range=IDEALITY_RANGE):
     """Fit i = i_s * (exp(v / (n * phi_t)) - 1) on relative error, returning (i_s, n)."""
     v = np.asarray(v, dtype=float)
     i = np.asarray(i, dtype=float)
@@ -50,7 +50,9 @@ def fit_diode(v, i, temp_c):
     phi_t = thermal_voltage(temp_c)
 
     # Scan the ideality factor
-    low, high = IDEALITY_RANGE
+    low, high = ideality_range
+    if not 0 < low < high:
+        raise ValueError(f"ideality range {ideality_range} is not an increasing positive pair")
     grid = np.linspace(low, high, GRID_POINTS)
     costs = [_solve(ideality, v, i, phi_t)[1] for ideality in grid]
     best = int(np.argmin(costs))

@@ -91,3 +91,20 @@ def test_spread_of_one_value_is_one():
 def test_spread_rejects_empty_or_non_positive_values(values):
     with pytest.raises(ValueError):
         spread(values)
+
+
+def test_fit_accepts_a_wider_ideality_range():
+    v = np.linspace(0.01, 0.12, 12)
+    i = 2e-8 * (np.exp(v / (0.85 * thermal_voltage(0.0))) - 1)
+    with pytest.raises(ValueError):
+        fit_diode(v, i, 0.0)
+    saturation, ideality = fit_diode(v, i, 0.0, (0.6, 8.0))
+    assert saturation == pytest.approx(2e-8, rel=0.01)
+    assert ideality == pytest.approx(0.85, rel=0.01)
+
+
+def test_fit_rejects_a_reversed_ideality_range():
+    v = np.linspace(0.01, 0.12, 12)
+    i = 2e-8 * (np.exp(v / (1.3 * thermal_voltage(27.0))) - 1)
+    with pytest.raises(ValueError):
+        fit_diode(v, i, 27.0, (8.0, 1.0))
