@@ -12,7 +12,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import amplitude, diode, waveform  # noqa: E402
+from measure import amplitude, diode, inplace, waveform  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["rf_coupling", "multiplier", "range_select", "limiter", "detector"]
@@ -21,7 +21,9 @@ PERIOD = 1 / CARRIER
 SOURCE_OHMS = 50.0
 OUTPUT_SIDE_UM = 100
 VOUT_EXPECTED = 0.72
-SWEEP_STEP = 0.01
+SWEEP_LOW = -0.4
+SWEEP_HIGH = 0.15
+SWEEP_STEP = 0.005
 # The fit takes the forward region, where the carrier's crests do their work. A native's
 # drain-coupled channel makes the slope at the cold corners steeper than phi_t, so the
 # ideality factor is an effective one and may fall below 1.
@@ -61,10 +63,16 @@ def environment():
         "iload": float(os.environ["SIGNOFF_ILOAD"]),
         "hirange": int(float(os.environ["SIGNOFF_HIRANGE"])),
         "temp": float(os.environ["SIGNOFF_TEMP"]),
-        "code": int(os.environ.get("PICO_CODE", FIXED_CODE)),
+        "code": FIXED_CODE,
+        "characterise_only": float(os.environ.get("SIGNOFF_CHARACTERISE_ONLY", "0")) != 0,
     }
-    if not 0 <= conditions["code"] <= 7:
-        fail(f"code {conditions['code']} is outside 0 to 7")
+
+    # A code sweep sets the code as a bench parameter
+    if os.environ.get("SIGNOFF_CODE"):
+        code = float(os.environ["SIGNOFF_CODE"])
+        if code != int(code) or not 0 <= code <= 7:
+            fail(f"code {os.environ['SIGNOFF_CODE']} is not a whole number from 0 to 7")
+        conditions["code"] = int(code)
     netlist = conditions["netlist"].read_text()
     absent = [cell for cell in CELLS if f".subckt {cell} " not in netlist]
     if absent:
@@ -114,67 +122,58 @@ def prelude(conditions, title):
 
 
 # In-place diode characterisation
-def stage_levels(stage):
-    """Held levels of the nodes below stage k, and the level its sweep starts from."""
-    below = {index: index * VOUT_EXPECTED / 4 for index in range(1, stage - 1)}
-    level = 0.0 if stage == 1 else stage * VOUT_EXPECTED / 4
-    if stage > 1:
-        below[stage - 1] = level
-    return below, level
+def ladder_net(diode, node):
+    """Nets of one multiplier copy that stand at a ladder node; a pump level has its range twin."""
+    if node.startswith("a"):
+        return [f"xm{diode}.{node}", f"xm{diode}.ar{node[1:]}"]
+    return [f"d{diode}{node}"]
 
 
 def characterise(conditions):
-    """I-V of each diode through the stage ports, one multiplier copy per stage.
+    """I-V of each diode in place, one multiplier copy a diode.
 
-    For stage k the node below is held at k/4 of the expected output and the node above
-    is swept downward from there, with every node further up tied to it, so that the swept
-    source carries the current of stage k alone and the transfer diode's cathode sits at
-    its own stage level. Stage 1 has GND below, so its cathodes sit near GND.
+    Every ladder node of a copy is forced so that only its diode is biased, with the
+    diode's source at its operating level, and the diode's current is read at its
+    cathode. The range bank's pump nodes follow the low pump nodes, so a joined range
+    diode adds to its low diode as it does in operation.
     """
     lines = [prelude(conditions, "in-place diode characterisation")]
     lines.append(f"VSEL SEL 0 {VOUT_EXPECTED}")
     lines.append(f"XSEL {pins(conditions, 'SEL')} SEL 0 B0 B1 B2 BN0 BN1 BN2 R RN range_select")
     lines.append("VSWEEP SWEEP 0 0")
-    for stage in range(1, 5):
-        below, level = stage_levels(stage)
-        ports = []
-        for index in range(1, 5):
-            if index in below:
-                ports.append(f"H{stage}_{index}")
-                lines.append(f"VH{stage}_{index} H{stage}_{index} 0 {below[index]:.4f}")
-            else:
-                ports.append(f"T{stage}")
-        lines.append(f"ET{stage} TE{stage} 0 VALUE={{{level:.4f} - V(SWEEP)}}")
-        lines.append(f"VI{stage} TE{stage} T{stage} 0")
-        lines.append(f"XM{stage} RF{stage} {ports[3]} 0 {ports[0]} {ports[1]} {ports[2]} "
+    columns = {}
+    for number in inplace.DIODES:
+        lines.append(f"VRF{number} RF{number} 0 0")
+        lines.append(f"XM{number} RF{number} D{number}N4 0 D{number}N1 D{number}N2 D{number}N3 "
                      "B0 B1 B2 BN0 BN1 BN2 R RN multiplier")
-        lines.append(f"RRF{stage} RF{stage} 0 1k")
-    columns = []
-    for stage in range(1, 5):
-        columns += [f"i(vi{stage})", f"v(xm{stage}.a{stage})"]
+        _, cathode = inplace.terminals(number)
+        for node, (level, slope) in inplace.plan(number, VOUT_EXPECTED).items():
+            for index, net in enumerate(ladder_net(number, node)):
+                name = f"{number}{node}{index}"
+                lines.append(f"EF{name} F{name} 0 VALUE={{{level:.4f} + {slope} * V(SWEEP)}}")
+                lines.append(f"VM{name} F{name} {net} 0")
+                if node == cathode:
+                    columns.setdefault(number, []).append(f"i(vm{name})")
+    names = [column for number in inplace.DIODES for column in columns[number]]
     lines += [
-        f".dc VSWEEP -0.35 0.35 {SWEEP_STEP}",
+        f".dc VSWEEP {SWEEP_LOW} {SWEEP_HIGH} {SWEEP_STEP}",
         ".control",
         "run",
-        "wrdata characterise.txt " + " ".join(columns),
+        "wrdata characterise.txt " + " ".join(names),
         ".endc",
         ".end",
     ]
     run_ngspice(conditions, "characterise", "\n".join(lines) + "\n")
-    table = waveform.read_table(conditions["dir"] / "characterise.txt", columns)
-    sweep = next(iter(table.values()))
+    table = waveform.read_table(conditions["dir"] / "characterise.txt", names)
+    drop = table[next(iter(table))]
 
-    # Split each stage's pair at its pump node
-    results = []
-    for stage in range(1, 5):
-        below, level = stage_levels(stage)
-        current = -table[f"i(vi{stage})"]
-        middle = table[f"v(xm{stage}.a{stage})"]
-        for number, drop in ((2 * stage - 1, level - middle), (2 * stage, middle - (level - sweep))):
-            chosen = (drop > FIT_LOW) & (drop < FIT_HIGH)
-            i_s, ideality = diode.fit_diode(drop[chosen], current[chosen], conditions["temp"], IDEALITY_RANGE)
-            results.append((number, i_s, ideality))
-    return results
+    # Fit the forward region of each diode
+    fits = {}
+    for number in inplace.DIODES:
+        current = -sum(table[column] for column in columns[number])
+        chosen = (drop > FIT_LOW) & (drop < FIT_HIGH)
+        fits[number] = diode.fit_diode(drop[chosen], current[chosen], conditions["temp"], IDEALITY_RANGE)
+    return fits
 
 
 # Whole-IP transient
@@ -255,19 +254,25 @@ def simulate(conditions):
     return table, peak
 
 
+def report_diodes(conditions, fits):
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "code": conditions["code"],
+              "hirange": conditions["hirange"], "vout_level": VOUT_EXPECTED, "diodes": {}}
+    for number, (i_s, ideality) in fits.items():
+        print(f"d{number}_is_na = {i_s * 1e9:.5g}")
+        print(f"d{number}_n = {ideality:.4g}")
+        record["diodes"][f"D{number}"] = {"is_a": i_s, "n": ideality}
+    return record
+
+
 def main():
     conditions = environment()
     say(f"vpk {conditions['vpk']} V, iload {conditions['iload']} A, range {conditions['hirange']}, code {conditions['code']}")
 
-    # Characterise the diodes
-    fits = characterise(conditions)
-    units = 1 + conditions["code"]
-    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "code": conditions["code"], "diodes": {}}
-    for number, i_s, ideality in fits:
-        print(f"d{number}_unit_is_na = {i_s / units * 1e9:.5g}")
-        print(f"d{number}_n = {ideality:.4g}")
-        record["diodes"][f"D{number}"] = {"unit_is_a": i_s / units, "n": ideality}
-    if os.environ.get("PICO_STEPS") == "characterise":
+    # Characterise the diodes where a load is drawn
+    record = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "code": conditions["code"]}
+    if conditions["iload"] > 0 or conditions["characterise_only"]:
+        record = report_diodes(conditions, characterise(conditions))
+    if conditions["characterise_only"]:
         (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
         return
 

@@ -127,36 +127,43 @@ def efficiency_percent(load_power, input_power):
     return 100.0 * load_power / input_power
 
 
-def ready_timing(t, vout, ready, rise_floor=0.48, judged_from=0.1):
+def ready_timing(t, vout, ready, rise_floor=0.48, vout_floor=0.45, high_share=0.7, judged_from=0.1):
     """Find when READY settles high and whether it was asserted early.
 
-    READY counts as asserted where it is above half of VOUT.
+    READY counts as asserted only with VOUT at vout_floor or more and READY at a CMOS
+    high level of VOUT (high_share of it). Before the final assertion, READY above half
+    of VOUT with VOUT between judged_from and rise_floor is a false assertion, and so is
+    a final assertion that begins with VOUT below rise_floor. Below judged_from no stage
+    of the detector holds a level, so READY is not judged there.
     """
     t, vout = _trace(t, vout)
     t, ready = _trace(t, ready)
-    margin = ready - vout / 2
-    asserted = margin > 0
+    margin = np.minimum(ready - high_share * vout, vout - vout_floor)
+    asserted = margin >= 0
 
     # Find the start of the final assertion
-    if not asserted[-1]:
-        start, t_ready = len(t), None
-    else:
+    start, t_ready, start_level = len(t), None, None
+    if asserted[-1]:
         low = np.flatnonzero(~asserted)
         if low.size == 0:
-            start, t_ready = 0, float(t[0])
+            start, t_ready, start_level = 0, float(t[0]), float(vout[0])
         else:
             last = int(low[-1])
             fraction = -margin[last] / (margin[last + 1] - margin[last])
             t_ready = float(t[last] + fraction * (t[last + 1] - t[last]))
+            start_level = float(vout[last] + fraction * (vout[last + 1] - vout[last]))
             start = last + 1
 
     # Check for assertions during start-up
-    early = asserted[:start] & (vout[:start] >= judged_from) & (vout[:start] < rise_floor)
+    early = (ready[:start] > vout[:start] / 2) & (vout[:start] >= judged_from) & (vout[:start] < rise_floor)
     hits = np.flatnonzero(early)
+    false_level = float(vout[hits[0]]) if hits.size else None
+    if false_level is None and start_level is not None and start_level < rise_floor:
+        false_level = start_level
 
     return {
         "t_ready": t_ready,
         "ready": int(asserted[-1]),
-        "false_ready": int(hits.size > 0),
-        "false_level": float(vout[hits[0]]) if hits.size else None,
+        "false_ready": int(false_level is not None),
+        "false_level": false_level,
     }

@@ -184,7 +184,8 @@ def test_ready_timing_of_a_clean_start_up():
     t, vout, ready = start_up([(8e-6, 1.0)])
     result = ready_timing(t, vout, ready)
     assert result["ready"] == 1
-    assert result["t_ready"] == pytest.approx(8e-6 - 0.5e-9, abs=1e-12)
+    # margin steps from -0.7 * 0.8 to 0.3 * 0.8 V across the 1 ns sample
+    assert result["t_ready"] == pytest.approx(8e-6 - 0.3e-9, abs=1e-12)
     assert result["false_ready"] == 0
     assert result["false_level"] is None
 
@@ -193,7 +194,7 @@ def test_ready_timing_interpolates_a_slow_edge():
     t = np.linspace(0.0, 10e-6, 10001)
     vout = np.full_like(t, 1.2)
     ready = vout * np.clip((t - 5e-6) / 100e-9, 0.0, 1.0)
-    assert ready_timing(t, vout, ready)["t_ready"] == pytest.approx(5.05e-6, abs=1e-12)
+    assert ready_timing(t, vout, ready)["t_ready"] == pytest.approx(5.07e-6, abs=1e-12)
 
 
 def test_ready_timing_flags_a_glitch_at_0v3():
@@ -242,7 +243,57 @@ def test_ready_timing_reports_the_level_of_the_first_glitch(first, second):
     assert ready_timing(t, vout, ready)["false_level"] == pytest.approx(first)
 
 
+def test_ready_timing_does_not_count_a_dead_rail_as_ready():
+    t = np.linspace(0.0, 10e-6, 1001)
+    vout = np.full_like(t, 0.111)
+    result = ready_timing(t, vout, vout)
+    assert result["ready"] == 0
+    assert result["t_ready"] is None
+
+
+def test_ready_timing_does_not_count_a_low_ready_as_asserted():
+    t = np.linspace(0.0, 10e-6, 1001)
+    vout = np.full_like(t, 0.8)
+    assert ready_timing(t, vout, 0.6 * vout)["ready"] == 0
+    assert ready_timing(t, vout, 0.8 * vout)["ready"] == 1
+
+
+def test_ready_timing_flags_a_final_assertion_that_begins_below_the_rise_floor():
+    t, vout, ready = start_up([(4.6e-6, 1.0)])
+    result = ready_timing(t, vout, ready)
+    assert result["ready"] == 1
+    assert result["false_ready"] == 1
+    assert result["false_level"] == pytest.approx(0.46, abs=1e-3)
+
+
 @pytest.mark.parametrize("t, vout, ready", [([0.0, 1.0], [0.0, 1.0], [0.0]), ([0.0], [1.0], [1.0])])
 def test_ready_timing_rejects_mismatched_or_short_records(t, vout, ready):
     with pytest.raises(ValueError):
         ready_timing(t, vout, ready)
+
+
+# READY timing on recorded start-ups
+
+def recorded(name):
+    table = read_table(CASES / name, ["v(vout)", "v(ready)"])
+    return ready_timing(table["time"], table["v(vout)"], table["v(ready)"])
+
+
+def test_recorded_dead_rail_is_not_ready():
+    result = recorded("ready_dead_rail_ff_hot.txt")
+    assert result["ready"] == 0
+    assert result["t_ready"] is None
+
+
+def test_recorded_early_assertion_that_stays_high_is_false():
+    result = recorded("ready_early_ff_hot_1v.txt")
+    assert result["ready"] == 1
+    assert result["false_ready"] == 1
+    assert result["false_level"] < 0.48
+
+
+def test_recorded_clean_start_up():
+    result = recorded("ready_clean_tt.txt")
+    assert result["ready"] == 1
+    assert result["false_ready"] == 0
+    assert result["t_ready"] == pytest.approx(17.5e-6, abs=0.2e-6)
