@@ -8,19 +8,19 @@
 * switch sits at its diode's DC terminal, so no switch carries the carrier.
 
 * pump capacitors, bottom plate on RF
-XCP1 A1 RF sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-XCP2 A2 RF sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-XCP3 A3 RF sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-XCP4 A4 RF sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+XCP1 A1 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83 ; 13.8 pF, twice 7 pF for 26 mV more output at tt
+XCP2 A2 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83
+XCP3 A3 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83
+XCP4 A4 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83
 
 * range pump capacitors, wired to RF in both ranges
-XCR1 AR1 RF sky130_fd_pr__cap_mim_m3_1 w=167 l=167
-XCR2 AR2 RF sky130_fd_pr__cap_mim_m3_1 w=167 l=167
-XCR3 AR3 RF sky130_fd_pr__cap_mim_m3_1 w=167 l=167
-XCR4 AR4 RF sky130_fd_pr__cap_mim_m3_1 w=167 l=167
+XCR1 AR1 RF sky130_fd_pr__cap_mim_m3_1 w=160 l=160 ; 51 pF, droop near 20 mV at 10 uA
+XCR2 AR2 RF sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+XCR3 AR3 RF sky130_fd_pr__cap_mim_m3_1 w=160 l=160
+XCR4 AR4 RF sky130_fd_pr__cap_mim_m3_1 w=160 l=160
 
 * storage capacitors
-XCS1 N1 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS1 N1 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, holds the stage through a carrier cycle
 XCS2 N2 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 XCS3 N3 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
@@ -133,7 +133,7 @@ XD8R AR4 AR4 D8R GND sky130_fd_pr__nfet_03v3_nvt w=648 l=0.9 nf=10 ad=93.96 as=1
 XS8R D8R RN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * wire loads: MIM bottom plates at 2 % of each capacitor, routing estimates elsewhere
-CW_RF RF GND 4.8p
+CW_RF RF GND 5.2p ; bottom plates of 260 pF of MIM on RF
 CW_A1 A1 GND 15f
 CW_A2 A2 GND 15f
 CW_A3 A3 GND 15f

@@ -1,9 +1,9 @@
 * pico-doubler RF coupling
 .subckt rf_coupling RFIN RF GND
 
-* rail wire from the pad to both sets of pump capacitors
-* A wire estimate of met4, not a component: any real series element costs amplitude.
-RW_RAIL RFIN RF 0.5
+* rail from the pad to both sets of pump capacitors
+* Drawn as a wide met4 strap, 100 um by 10 um (0.46 ohm), since any real series element costs amplitude.
+RRAIL RFIN RF sky130_fd_pr__res_generic_m4 w=10 l=100
 
 * DC level of the rail
 * High-resistance poly at 325 ohm/sq: 1080 um by 0.35 um is about 1 Mohm, 0.3 % of the
