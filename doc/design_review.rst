@@ -1,0 +1,239 @@
+Design review
+=============
+
+The plan was read against the specification before design work, and read again after the
+first circuit had been simulated at the five corners. Each reading worked concrete cases
+through the plan and reported only faults it could show. The table keeps each failing
+case, how serious it is, what was done about it, and the test or run that covers it.
+Where the cover comes with later work, the entry says so, and the row or part stands in
+signoff/pending until then.
+
+Review of the first plan
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 1
+     - High range at 300 mV and 10 uA: range pump capacitors behind a 5 V NMOS on the RF
+       rail rectify at the crests and carry no charge, so the output droops by about 0.8 V.
+     - serious
+     - The range bank has pump nodes of its own, its capacitors wired to RF in both ranges,
+       and it is switched only at its DC terminals.
+     - vout_high at every corner (listed: the high range does not start yet); the
+       high-range start from 0 V comes with the corner work.
+   * - 2
+     - Body effect: each native's body is the substrate while its source sits at its stage
+       level, so equal arrays lose 5 to 50 times I_S in the top stages.
+     - serious
+     - Arrays scaled per diode by body factor; stage nodes N1 to N3 are ports so that each
+       diode is characterised in place at its own source level.
+     - rect's in-place characterisation at every run with a load; ``make spread``
+       (results/unit_spread.md); tests/test_inplace.py.
+   * - 3
+     - Efficiency at the code of highest output: pump droop balances diode gain near
+       I_L/I_S = 0.5, where the sine law leaves about 18 % after losses.
+     - serious
+     - Output and efficiency against code measured at tt first; the pump capacitors sized
+       from that sweep.
+     - ``make sweep-tt`` (results/sweep_tt.md); efficiency at every corner (listed).
+   * - 4
+     - I_S of the native spreads 10 to 30 times over the corners against a trim span of 8.
+     - serious
+     - The spread is measured at each diode's source level before the arrays are re-placed.
+     - ``make spread``: 91 to 397 times, so the span does not cover it (doc/failures.md).
+   * - 5
+     - Start-up at the cold corners: switches gated from a 0.6 V rail are off, so the base
+       groups alone must lift the rail.
+     - serious
+     - Base groups sized to start the rail; switches chosen for their real gate drive.
+     - function and startup at every corner (listed where missed).
+   * - 6
+     - Output limit at 1 V input: a knee built from diode drops limits near 2.0 V at the
+       cold corners.
+     - serious
+     - Knee placed at 1 mA near 1.6 V at tt (1.63 V at tt, 1.73 V at ss_cold and 1.68 V at
+       fs_cold in a DC sweep of the limiter alone).
+     - vout_limit at every corner in both ranges; idle_current at tt.
+   * - 7
+     - Efficiency at 70 C: weak-inversion bias currents of detector and limiter grow 7 to 10
+       times.
+     - serious
+     - Detector and limiter currents recorded at the hot corners with the crossings.
+     - efficiency at the hot corners (listed); idle current at the hot corners comes with
+       the crossings.
+   * - 8
+     - CI time: separate unit devices and long runs from empty exceed the CPU budget.
+     - serious
+     - Each group is one multi-finger device; the whole IP has 143 devices; rows share runs.
+     - wall time printed by .ci/run.
+   * - 9
+     - A signed model or code error passes a lone maximum when negative.
+     - minor
+     - Both figures are magnitudes.
+     - model_agreement and the code_choice rows, with the model (listed).
+   * - 10
+     - Efficiency figures of the plan at the output maximum were wrong.
+     - minor
+     - Table corrected in the plan.
+     - none needed
+
+Review after the first landing
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 11
+     - The 3.3 V native leaves weak inversion at zero bias except when cold; an ideal ladder
+       of it reaches 0.573 V at ff_hot and 0.465 V at sf_hot, and never 0.70 V with 20 % at
+       tt.
+     - serious
+     - Rows the native cannot reach are recorded with the ideal ladder as analysis and
+       three recorded attempts.
+     - ``make feasibility`` comes with the corner work; the rows are listed.
+   * - 12
+     - The trim rule at ss_cold picks a code past the widths that give 20 %.
+     - serious
+     - Span, base and pump capacitors placed by a sweep at the five corners.
+     - ``make sweep`` comes with the corner work.
+   * - 13
+     - Range switches at N1 and N2 carry far less than 10 uA at the cold corners, so range
+       diodes D3 to D6 never join.
+     - serious
+     - Range switches chosen for their gate drive at each stage level.
+     - vout_high at every corner (listed); characterisation with RANGE at 1 comes with the
+       corner work.
+   * - 14
+     - READY judged against half of VOUT alone reports ready on a dead rail at ff_hot.
+     - serious
+     - READY asserted only with VOUT of at least 0.45 V and READY at 70 % of VOUT; a final
+       assertion that begins below 0.48 V is false.
+     - tests/test_waveform.py on recorded start-ups in tests/cases (dead rail, early
+       assertion that stays high, clean start); function at every corner.
+   * - 15
+     - The in-place characterisation held the lower node at k/4 of the output and swept
+       stage 1 below ground.
+     - serious
+     - Each diode in a copy of its own with every ladder node forced, its source at its own
+       level, read at its cathode.
+     - tests/test_inplace.py; the comparison with a single-device run comes with the
+       corner work.
+   * - 16
+     - Detector: a standard-minus-native threshold moves from 0.47 to 0.85 V over the
+       corners, and the pull-down starves at the cold corners.
+     - serious
+     - A threshold of devices that move together comes with the corner work.
+     - ready_rise, ready_fall and ready_hysteresis at five corners with 30 samples.
+   * - 17
+     - The limiter holds only the mean of a rail that carries 10 MHz packets and a fast
+       start-up edge at 1 V input.
+     - serious
+     - Judged on the real multiplier at 1 V input in both ranges from empty.
+     - vout_limit in both ranges.
+   * - 18
+     - The detector deck claimed a halved-ramp check with unfilled placeholders.
+     - minor
+     - The check was run and its numbers written in the deck; the ramp is now 1.6 ms.
+     - none needed (doc/failures.md).
+   * - 19
+     - Settling judged on a 3 mV window passes a slow tail; the pin amplitude includes
+       harmonics.
+     - minor
+     - Comes with the corner work.
+     - unit tests with that work.
+   * - 20
+     - L = 0.5 um rectifies far worse than L = 0.9 um.
+     - minor
+     - Diodes at L = 0.9 um from the first cut.
+     - none needed
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 21
+     - A range diode behind an off switch still takes about V_P I_S from the carrier at the
+       low range.
+     - serious
+     - No range diode may see the carrier at the low range; comes with the corner work.
+     - efficiency at the cold corners; the bank's low-range cost, recorded then.
+   * - 22
+     - Trim placement: full scale at fs_cold's maximum leaves ss_cold at 16 %.
+     - serious
+     - Full scale near 22, base near 9, pumps about 14 pF, confirmed by the ideal ladder.
+     - ``make feasibility`` at the chosen pump size, with the corner work.
+   * - 23
+     - Detector mismatch scaled 5.4 times to the rail, and a Schmitt trigger of LVT N and P
+       devices that move apart over the corners.
+     - serious
+     - Sigma of at most 18 mV at the rail, hysteresis from the threshold stage; comes with
+       the corner work.
+     - ready rows at five corners with 30 samples.
+   * - 24
+     - A standard-NMOS bias cannot serve both idle current at tt and a fast fall at the
+       cold corners.
+     - serious
+     - Bias from zero-VGS natives in series; comes with the corner work.
+     - idle_current; the brown-out fall in the detector deck, with that work.
+   * - 25
+     - CI CPU time once the layout lands.
+     - serious
+     - 1 V rows on a short window, an adaptive code sweep.
+     - wall time printed by .ci/run.
+   * - 26
+     - The base groups alone cannot carry the rail past 0.75 V at fs_cold.
+     - minor
+     - The base lifts the rail until the code's switches conduct.
+     - function and startup at fs_cold.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - S1
+     - The native's I_S spreads far more than the trim's span of 8, so a base wide enough
+       to start the rail at fs_cold is far too wide at sf_hot and efficiency there falls
+       near 2 %.
+     - serious
+     - Held: the measured spread is 91 to 397 times. The hot corners' output and
+       efficiency rows are listed as unmet; the ideal ladder and three recorded attempts
+       come with the corner work.
+     - ``make spread``; efficiency and vout_low at every corner (listed).
+   * - S2
+     - A false READY early in start-up passes every row, because the start-up row has only
+       a maximum and the function row looks only at the end.
+     - serious
+     - Held: rect flags READY above half of VOUT while VOUT is between 0.1 and 0.48 V
+       before the final assertion, and a final assertion that begins below 0.48 V;
+       t_ready is the start of the final assertion.
+     - startup_clean (200 mV) and startup_clean_1v (1 V) at every corner; recorded
+       start-ups in tests/cases.
