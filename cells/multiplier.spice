@@ -8,7 +8,7 @@
 * switch sits at its diode's DC terminal, so no switch carries the carrier.
 
 * pump capacitors, bottom plate on RF
-XCP1 A1 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83 ; 13.8 pF, twice 7 pF for 26 mV more output at tt
+XCP1 A1 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83 ; 13.8 pF, twice 7 pF for 25 mV more output at tt
 XCP2 A2 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83
 XCP3 A3 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83
 XCP4 A4 RF sky130_fd_pr__cap_mim_m3_1 w=83 l=83

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Output and efficiency against code, from a rect sweep"""
 
-import json
 import sys
 from pathlib import Path
+
+from records import one_record
 
 CODES = range(8)
 
@@ -11,15 +12,11 @@ CODES = range(8)
 def read_records(folder, corner):
     records = {}
     for code in CODES:
-        found = sorted(folder.glob(f"spec/rect/{corner}_code_{code}.0_*/figures.json"))
-        if len(found) != 1:
-            sys.exit(f"sweep_table: expected one record for code {code} at {corner} under {folder}, found {len(found)}")
-        record = json.loads(found[0].read_text())
+        path, record = one_record(folder, f"{corner}_code_{code}.0_*", f"code {code} at {corner}", "sweep_table")
         missing = [name for name in ("vout", "efficiency", "vin_pk") if name not in record]
         if missing or record.get("code") != code:
-            sys.exit(f"sweep_table: {found[0]} lacks {', '.join(missing) or 'its code'}")
+            sys.exit(f"sweep_table: {path} lacks {', '.join(missing) or 'its code'}")
         records[code] = record
-        print(f"sweep_table: read {found[0]}", flush=True)
     return records
 
 

@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Unit saturation current over the corners"""
 
-import json
 import sys
 from pathlib import Path
+
+from records import one_record
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -16,14 +17,10 @@ TRIM_SPAN = 8
 def read_records(folder):
     records = {}
     for corner in CORNERS:
-        found = sorted(folder.glob(f"spec/rect/{corner}_*/figures.json"))
-        if len(found) != 1:
-            sys.exit(f"unit_spread: expected one record for {corner} under {folder}, found {len(found)}")
-        record = json.loads(found[0].read_text())
+        path, record = one_record(folder, f"{corner}_*", corner, "unit_spread")
         if record.get("hirange") != 0 or "diodes" not in record:
-            sys.exit(f"unit_spread: {found[0]} is not a low-range characterisation")
+            sys.exit(f"unit_spread: {path} is not a low-range characterisation")
         records[corner] = record
-        print(f"unit_spread: read {found[0]}", flush=True)
     return records
 
 
