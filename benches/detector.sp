@@ -1,7 +1,7 @@
 detector thresholds on a slow ramp
 * Halving the ramp rate (0.9 V in 3.2 ms against 1.6 ms) moved the rise by 1.4 mV and the
 * fall by 1.1 mV at tt with nominal devices, so the 1.6 ms ramp is used. A 200 us ramp read
-* both thresholds 8 mV apart from the slow one, since the starved stage lags a fast rail.
+* both thresholds about 9 mV from those of a 3.2 ms ramp, since the starved stage lags a fast rail.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * rail through a source resistance

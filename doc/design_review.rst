@@ -58,9 +58,10 @@ Review of the first plan
      - Output limit at 1 V input: a knee built from diode drops limits near 2.0 V at the
        cold corners.
      - serious
-     - Knee placed at 1 mA near 1.6 V at tt (1.63 V at tt, 1.73 V at ss_cold and 1.68 V at
-       fs_cold in a DC sweep of the limiter alone).
-     - vout_limit at every corner in both ranges; idle_current at tt.
+     - Knee placed at 1 mA near 1.6 V at tt. The limiter_knee deck (schematic) gives
+       1.63 V at tt, 1.73 V at ss_cold and 1.68 V at fs_cold.
+     - vout_limit at every corner in both ranges; limiter_knee at ss_cold and fs_cold;
+       limiter_leak_1v0 at tt and limiter_leak_0v8 at the hot corners; idle_current at tt.
    * - 7
      - Efficiency at 70 C: weak-inversion bias currents of detector and limiter grow 7 to 10
        times.

@@ -25,7 +25,8 @@ schematic with estimated wire loads. Nothing is drawn yet.
 
 Schematic figures at the five corners. The rect rows come from
 `signoff sim signoff/pico_doubler.toml rect --corner CORNER`, the others from
-`signoff sim signoff/pico_doubler.toml detector idle limiter_loop`, on this tree. The code
+`signoff sim signoff/pico_doubler.toml detector idle limiter_loop limiter_knee`, on this tree. The
+last three limiter rows are the project's own, from the limiter's budget. The code
 is fixed at 7 at every corner (see below). Detector figures are the worst of 30 mismatch
 samples. A figure in bold misses its row, and "no settled run" means the bench stopped
 because the output was still moving after 100 us.
@@ -43,6 +44,9 @@ because the output was still moving after 100 us.
 | ready_hysteresis, lowest (mV) | at least 30 | 34.2 | 61.3 | 36.2 | 36.8 | 70.6 |
 | idle_current (nA) | at most 150 at tt | 78.9 | | | | |
 | limiter_stability (deg) | at least 45 | 73.1 | 72.7 | 74.9 | 69.0 | 79.0 |
+| limiter_knee, 1 mA point (V) | at most 1.80 when cold | 1.626 | 1.733 | 1.484 | 1.680 | 1.538 |
+| limiter_leak_1v0 (nA) | at most 40 at tt | 4.8 | | | | |
+| limiter_leak_0v8 (nA) | at most 10 when hot | | | 3.2 | | 2.1 |
 | model_agreement | at most 30 mV | model not built | | | | |
 
 At tt the output row and the start-up row hold, and efficiency is 11.8 %. The kit's native
@@ -89,7 +93,7 @@ and `make spread` remake the two records in results/.
 | Path | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell pico_doubler |
-| benches/ | the rect command bench and the detector, idle and limiter_loop decks |
+| benches/ | the rect command bench and the detector, idle, limiter_loop and limiter_knee decks |
 | measure/ | the bench's own measurements: diode fit, in-place bias plan, waveforms, amplitude |
 | tools/ | generators of the records in results/ and of the recorded test cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |

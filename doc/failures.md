@@ -18,7 +18,7 @@ the plan's 320 pF, the range pump capacitors went from 55.8 to 51.2 pF, which dr
 ## READY counted on a dead rail
 
 rect first judged READY against half of VOUT alone. At ff_hot the first condition left
-VOUT near 0.11 V, READY followed at 0.06 V, and the bench printed ready = 1, so the
+VOUT near 0.11 V (rect on the schematic, 7 pF pumps), READY followed at 0.06 V, and the bench printed ready = 1, so the
 function row passed on a rail that could power nothing. READY now counts as asserted only
 with VOUT at 0.45 V or more and READY at 70 % of VOUT or more, and a final assertion that
 begins below 0.48 V is a false assertion. The recorded start-ups in tests/cases hold the
@@ -35,7 +35,8 @@ the bottom clamp sees no bias, and the current is read at the diode's cathode.
 
 ## Detector thresholds read on too fast a ramp
 
-The detector deck ramped 0.9 V in 200 us. Halving the rate moved the rise by 3.3 mV and
+The detector deck ramped 0.9 V in 200 us. In runs of the deck at tt with nominal devices
+and the ramp times edited, halving the rate moved the rise by 3.3 mV and
 the fall by 3.4 mV at tt, and the thresholds lay about 9 mV from those of a 3.2 ms ramp,
 because the current-starved threshold stage lags the rail. The deck now ramps 0.9 V in
 1.6 ms, where halving the rate moves the rise by 1.4 mV and the fall by 1.1 mV. The
@@ -69,9 +70,31 @@ in signoff/pending.
 ## Output limit at ss_cold in the high range
 
 At 1 V input in the high range, rect at ss_cold reads a highest output of 1.907 V against
-the specification's 1.90 V, although the limiter's DC sweep gives 1 mA at 1.73 V there.
+the specification's 1.90 V, although the limiter_knee deck (schematic) gives 1 mA at 1.73 V there.
 Read from the circuit, the likely cause is that the shunt gate is fed through the 40 Mohm
 pull-down and a 25 fF lead capacitor, so it follows the mean of the rail and not the
 start-up edge. Not fixed yet: the limiter needs a
 faster path from VOUT to the shunt gate. vout_limit is listed, and the other corners are
 guarded by vout_limit_held.
+
+## Output at the other corners with code 7
+
+With the code fixed at 7, rect on the schematic gives 0.660 V and READY at 51.8 us at
+ss_cold, a rail stalled at 0.25 V at ff_hot, and no settled output within 100 us at
+fs_cold and sf_hot. Code 7 is the widest setting, chosen at tt. At the hot corners the
+native is far stronger and far from exponential (n of 2.1 to 4.1 in the spread record),
+so the arrays are much wider than their best width there, and at ss_cold the output's
+maximum lies at other widths than at tt. Not fixed yet: the arrays, the base and the code
+are to be placed by a sweep at the five corners, with the ideal ladder as the analysis
+for rows the native cannot reach. The rows are listed in signoff/pending.
+
+## Detector thresholds at the corners
+
+The detector deck with 30 mismatch samples (schematic) gives rises from 0.427 V at
+fs_cold to 0.848 V at sf_hot, and falls down to 0.366 V at fs_cold. Its threshold is a
+standard NMOS against natives, and the kit's native moves opposite to the standard NMOS
+in the fs and sf sections, so the difference doubles the process shift. The same
+detector asserts READY before the rail reaches 0.48 V on a 1 V start at ff_hot and
+fs_cold (rect on the schematic). Not fixed yet: the threshold is to be built from a
+standard and an LVT NMOS, which move together. The ready rows and the start-up rows are
+listed.
