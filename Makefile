@@ -4,7 +4,7 @@ CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
 FIRST := --at vpk=0.2 --at iload=1e-6 --at hirange=0
 JOBS ?= 8
 
-.PHONY: test check first spread sweep-tt clean
+.PHONY: test check first spread sweep crossings feasibility clean
 
 # Unit tests of the project's own measurements
 test:
@@ -26,11 +26,52 @@ spread:
 	-signoff sim $(CONFIG) rect --corner $(CORNERS) --at characterise_only=1 --at code=7 $(FIRST) -j $(JOBS) --out build/spread > build/spread.log 2>&1
 	python3 tools/unit_spread.py build/spread results/unit_spread.md "make spread"
 
-# Output and efficiency against the eight codes at tt, first condition
-sweep-tt:
+# Output and efficiency against the eight codes at the five corners in both ranges
+# Runs start warm at 0.6 V and settle on their trend. signoff sim exits non-zero for the
+# rows that a sweep leaves out; the table's generator lists a run that stopped unsettled
+# and fails on any other missing record instead.
+SWEEP_AT := --at code=0,1,2,3,4,5,6,7 --at start=0.6
+sweep:
 	mkdir -p build results
-	-signoff sim $(CONFIG) rect --corner tt --at code=0,1,2,3,4,5,6,7 $(FIRST) -j $(JOBS) --out build/sweep-tt > build/sweep-tt.log 2>&1
-	python3 tools/sweep_table.py build/sweep-tt tt results/sweep_tt.md "make sweep-tt" "$$(grep '^XCP1 ' cells/multiplier.spice)"
+	-signoff sim $(CONFIG) rect --corner $(CORNERS) $(SWEEP_AT) $(FIRST) -j $(JOBS) --out build/sweep/low > build/sweep-low.log 2>&1
+	-signoff sim $(CONFIG) rect --corner $(CORNERS) $(SWEEP_AT) --at vpk=0.3 --at iload=1e-5 --at hirange=1 -j $(JOBS) --out build/sweep/high > build/sweep-high.log 2>&1
+	python3 tools/sweep_table.py build/sweep results/sweep.md results/trim_codes.json "make sweep" "$$(grep '^XCP1 ' cells/multiplier.spice)" 0.6
+
+# The shortest bench of each block at the crossings of the specification's ranges
+# ss and fs take 70 C and sf takes 0 C through --at temp. signoff sim exits non-zero where
+# a row misses, which the record shows; the generator fails on a run with no table.
+HOT := --corner ss_cold,fs_cold --at temp=70
+COLD := --corner sf_hot --at temp=0
+HIGH := --at vpk=0.3 --at iload=1e-5 --at hirange=1
+crossings:
+	mkdir -p build/crossings results
+	-signoff sim $(CONFIG) rect $(HOT) $(FIRST) -j $(JOBS) --out build/crossings/rect_hot > build/crossings/rect_hot.log 2>&1
+	-signoff sim $(CONFIG) rect $(COLD) $(FIRST) -j $(JOBS) --out build/crossings/rect_cold > build/crossings/rect_cold.log 2>&1
+	-signoff sim $(CONFIG) rect --corner ss_cold,fs_cold $(HIGH) -j $(JOBS) --out build/crossings/high_start > build/crossings/high_start.log 2>&1
+	-signoff sim $(CONFIG) rect $(COLD) $(HIGH) -j $(JOBS) --out build/crossings/high_start_sf_cold > build/crossings/high_start_sf_cold.log 2>&1
+	-signoff sim $(CONFIG) detector $(HOT) -j $(JOBS) --out build/crossings/detector_hot > build/crossings/detector_hot.log 2>&1
+	-signoff sim $(CONFIG) detector $(COLD) -j $(JOBS) --out build/crossings/detector_cold > build/crossings/detector_cold.log 2>&1
+	-signoff sim $(CONFIG) limiter_knee $(HOT) -j $(JOBS) --out build/crossings/limiter_knee_hot > build/crossings/limiter_knee_hot.log 2>&1
+	-signoff sim $(CONFIG) limiter_knee $(COLD) -j $(JOBS) --out build/crossings/limiter_knee_cold > build/crossings/limiter_knee_cold.log 2>&1
+	-signoff sim $(CONFIG) limiter_loop $(HOT) -j $(JOBS) --out build/crossings/limiter_loop_hot > build/crossings/limiter_loop_hot.log 2>&1
+	-signoff sim $(CONFIG) limiter_loop $(COLD) -j $(JOBS) --out build/crossings/limiter_loop_cold > build/crossings/limiter_loop_cold.log 2>&1
+	-signoff sim $(CONFIG) idle --corner ff_hot,sf_hot -j $(JOBS) --out build/crossings/idle > build/crossings/idle.log 2>&1
+	python3 tools/crossings_table.py build/crossings results/crossings.md "make crossings"
+
+# Ideal-capacitor ladder of kit natives over a common width scale at the five corners
+# The check runs the facts' points with unshared diffusions; the generator fails on any
+# missing or unparsed record.
+FEASIBILITY_SCALES := 1,1.2,1.4,1.7,2,2.3,2.7,3.2,4,5,6.5,8,9.4,11,13,16,19,20.5,22,24,26.9,29,32,35,38,44,52,62,72
+FEASIBILITY_PUMPS := 7,14
+FEASIBILITY_CHECK_SCALES := 1.4,2.3,9.4,19,22,26.9,35,52
+FEASIBILITY_HIGH_SCALES := 4,6,9,13,19,27,40,60,90,135,200,300,450,680
+FEASIBILITY_HIGH_PUMP := 51
+feasibility:
+	mkdir -p build results
+	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_SCALES) --at cpump=$(FEASIBILITY_PUMPS) -j $(JOBS) --out build/feasibility-low > build/feasibility-low.log 2>&1
+	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_CHECK_SCALES) --at cpump=$(FEASIBILITY_PUMPS) --at unshared=1 -j $(JOBS) --out build/feasibility-unshared > build/feasibility-unshared.log 2>&1
+	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_HIGH_SCALES) --at cpump=$(FEASIBILITY_HIGH_PUMP) --at vpk=0.3 --at iload=1e-5 -j $(JOBS) --out build/feasibility-high > build/feasibility-high.log 2>&1
+	python3 tools/feasibility_table.py --low build/feasibility-low --scales $(FEASIBILITY_SCALES) --pumps $(FEASIBILITY_PUMPS) --unshared build/feasibility-unshared --unshared-scales $(FEASIBILITY_CHECK_SCALES) --high build/feasibility-high --high-scales $(FEASIBILITY_HIGH_SCALES) --high-pump $(FEASIBILITY_HIGH_PUMP) --output results/feasibility.md --command "make feasibility"
 
 clean:
 	rm -rf build

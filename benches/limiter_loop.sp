@@ -3,6 +3,8 @@ Limiter loop gain while limiting
 * feed the output as the multiplier does at 1 V input
 * The source is the 8 V open-circuit level of four doubler stages at 1 V peak. At the lowest
 * resistances it is lowered to keep the current near the 1 mA that the multiplier can give.
+* The last two points hold the shunt at about 3 and 5 mA, the crest currents that a stronger
+* high range may bring.
 Vsrc src 0 8
 Rsrc src VOUT 1k
 
@@ -28,19 +30,19 @@ set point = 0
 
 * sweep the source resistance
 * Loop state lives in shell variables, since every analysis opens a new plot.
-foreach rs 1e3 3e3 1e4 3e4 1e5 3e5 1e6
-  let vs = 1.6 + $rs*1e-3
-  if vs > 8
-    let vs = 8
-  end
+set rlist = ( 1e3 3e3 1e4 3e4 1e5 3e5 1e6 300 100 )
+set vlist = ( 2.6 4.6 8 8 8 8 8 2.65 2.3 )
+foreach index 1 2 3 4 5 6 7 8 9
+  set rs = $rlist[$index]
+  set vs = $vlist[$index]
   alter Rsrc $rs
-  alter Vsrc dc = $&vs
+  alter Vsrc dc = $vs
 
   * check the operating point
   op
   let vout = v(VOUT)
   let ishunt = -i(Vsrc)
-  echo "point $point: rsrc $rs ohm, source $&vs V, vout $&vout V, current $&ishunt A"
+  echo "point $point: rsrc $rs ohm, source $vs V, vout $&vout V, current $&ishunt A"
 
   * inject a voltage, then a current
   alter Vinj ac = 1

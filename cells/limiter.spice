@@ -3,59 +3,48 @@
 .subckt limiter VOUT GND
 
 * level shift
-* One PMOS with its well on its source drops about 0.9 V at the knee current of 18 nA, so the
-* shunt gate follows VOUT almost one to one above the knee. A long channel keeps the drop high.
-XP1 sense sense VOUT VOUT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; narrow and long for a high drop at nA
+* One PMOS with its well on its source drops about 1.0 V at the knee current of 60 to 70 nA, so
+* the shunt gate follows VOUT almost one to one above the knee. A long channel keeps the drop high.
+XP1 sense sense VOUT VOUT sky130_fd_pr__pfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; wide enough to carry the 10 Mohm pull-down at the knee
 
-* gate pull-down, 40 Mohm
+* gate pull-down, 10 Mohm
 * The xhigh poly loses its temperature coefficient (-0.25 %/K) and its noise in ngspice. Its real
 * drift moves the knee by under 10 mV and the hot leakage by under 5 %.
-XR1 sense r1 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment, 20 in series
+* With the feed-forward capacitor it sets a 5 us time constant at the gate, long against the
+* 1 V start-up edge and short against the 200 mV start-up, which lifts the gate by 0.1 V at most.
+XR1 sense r1 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment, 5 in series
 XR2 r1 r2 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
 XR3 r2 r3 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
 XR4 r3 r4 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR5 r4 r5 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR6 r5 r6 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR7 r6 r7 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR8 r7 r8 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR9 r8 r9 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR10 r9 r10 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR11 r10 r11 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR12 r11 r12 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR13 r12 r13 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR14 r13 r14 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR15 r14 r15 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR16 r15 r16 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR17 r16 r17 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR18 r17 r18 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR19 r18 r19 GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
-XR20 r19 GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
+XR5 r4 GND GND sky130_fd_pr__res_xhigh_po w=0.35 l=271 ; 2 Mohm segment
+
+* hot-corner pull-down
+* A zero-gate 5 V native sinks a few nA at the cold corners and 250 to 520 nA at the hot
+* corners. Behind a diode it draws only once the gate nears the knee, so it lifts the hot knees
+* by 60 to 100 mV without adding leakage at 0.8 V. The high range carries about 1 V of ripple
+* at the hot corners, and a lower limit there would pull its troughs further below READY's fall level.
+XD1 sense sense comp GND sky130_fd_pr__nfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; off below about 0.3 V at the gate
+XN1 comp GND GND GND sky130_fd_pr__nfet_05v0_nvt w=1.26 l=0.9 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; zero-gate sink, strong only when hot
 
 * gate strap
 * The sense node reaches the shunt gates through a short poly strap, so a testbench can
 * break the loop across it. Its 100 ohm adds no pole below 1 GHz.
 XR21 sense gate sky130_fd_pr__res_generic_po w=0.5 l=1 ; about 100 ohm
 
-* lead capacitor, 25 fF
-* It adds a zero near the sense pole and lifts the worst phase margin from 57 to 69 deg.
-* A larger one couples fast VOUT ramps onto the gate and lets the shunt draw current early.
-XC1 VOUT sense sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5 ; bottom plate on the stiff rail
+* feed-forward capacitor, 160 fF
+* It carries VOUT's start-up edge and charge packets onto the gate faster than the PMOS can,
+* so the shunt holds the crest and not only the mean. Against the gate's capacitance it couples
+* 0.44 of a fast step while the shunt is off. A larger one also clamps the crests of the
+* 1 V ripple at the hot corners, and the high range then starts slowly with its troughs near 0 V.
+XC1 VOUT sense sky130_fd_pr__cap_mim_m3_1 w=9 l=9 ; bottom plate on the stiff rail
 
-* shunt, ten 10 um fingers
-XM1 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 100 um in all sinks 1 mA at 0.71 V gate
-XM2 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; minimum length for gate area per mA
-XM3 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
-XM4 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
-XM5 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
-XM6 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
-XM7 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
-XM8 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
-XM9 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
-XM10 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; finger
+* shunt, fifty 10 um fingers
+XM1 VOUT gate GND GND sky130_fd_pr__nfet_01v8 w=500 l=0.15 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.08 ; sinks 2.5 mA crests below 1.84 V with 2 V input at ss_cold
 
 * wire loads
 Cw1 sense GND 10f ; wire load, stack drain to the strap
-Cw2 gate GND 20f ; wire load, gate runner over the fingers
-Cw3 VOUT GND 35f ; wire load, shunt drain strap and lead capacitor bottom plate
+Cw2 gate GND 100f ; wire load, gate runner over the fingers
+Cw3 VOUT GND 60f ; wire load, shunt drain strap and feed-forward bottom plate
+Cw4 comp GND 2f ; wire load, diode to native sink
 
 .ends limiter

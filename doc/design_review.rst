@@ -42,12 +42,14 @@ Review of the first plan
      - serious
      - Output and efficiency against code measured at tt first; the pump capacitors sized
        from that sweep.
-     - ``make sweep-tt`` (results/sweep_tt.md); efficiency at every corner (listed).
+     - ``make sweep`` at the five corners in both ranges (results/sweep.md), which replaced
+       the first sweep at tt alone; efficiency at every corner.
    * - 4
      - I_S of the native spreads 10 to 30 times over the corners against a trim span of 8.
      - serious
      - The spread is measured at each diode's source level before the arrays are re-placed.
-     - ``make spread``: 91 to 397 times, so the span does not cover it (doc/failures.md).
+     - ``make spread``: 91 to 397 times on the first arrays and 71 to 557 times on the
+       present ones, so the span does not cover it (doc/failures.md).
    * - 5
      - Start-up at the cold corners: switches gated from a 0.6 V rail are off, so the base
        groups alone must lift the rail.
@@ -104,19 +106,23 @@ Review after the first landing
      - serious
      - Rows the native cannot reach are recorded with the ideal ladder as analysis and
        three recorded attempts.
-     - ``make feasibility`` comes with the corner work; the rows are listed.
+     - ``make feasibility`` (results/feasibility.md); every row at every corner, with the
+       unmet ones in signoff/pending.
    * - 12
      - The trim rule at ss_cold picks a code past the widths that give 20 %.
      - serious
      - Span, base and pump capacitors placed by a sweep at the five corners.
-     - ``make sweep`` comes with the corner work.
+     - ``make sweep`` at the five corners in both ranges (results/sweep.md), whose record
+       gives rect each corner's code.
    * - 13
      - Range switches at N1 and N2 carry far less than 10 uA at the cold corners, so range
        diodes D3 to D6 never join.
      - serious
-     - Range switches chosen for their gate drive at each stage level.
-     - vout_high at every corner (listed); characterisation with RANGE at 1 comes with the
-       corner work.
+     - Range switches chosen for their gate drive at each stage level: natives at N1 to N3,
+       an LVT NMOS at GND and an LVT PMOS at VOUT, with their off leakage read at the hot
+       corners.
+     - vout_high at every corner; the high range started from 0 V at the cold corners in
+       ``make crossings`` (results/crossings.md).
    * - 14
      - READY judged against half of VOUT alone reports ready on a dead rail at ff_hot.
      - serious
@@ -130,31 +136,38 @@ Review after the first landing
      - serious
      - Each diode in a copy of its own with every ladder node forced, its source at its own
        level, read at its cathode.
-     - tests/test_inplace.py; the comparison with a single-device run comes with the
-       corner work.
+     - tests/test_inplace.py and tests/test_decks.py; inplace_agreement compares the fit
+       with the same devices alone at tt; vout_limit runs no fit.
    * - 16
      - Detector: a standard-minus-native threshold moves from 0.47 to 0.85 V over the
        corners, and the pull-down starves at the cold corners.
      - serious
-     - A threshold of devices that move together comes with the corner work.
-     - ready_rise, ready_fall and ready_hysteresis at five corners with 30 samples.
+     - Threshold from a standard NMOS against an LVT NMOS on a 7/9 divider tap, which move
+       together, and a pull-down that holds at the cold corners.
+     - ready_rise, ready_fall and ready_hysteresis at five corners with 30 samples, on the
+       slow ramp and on a 50 mV/us brown-out.
    * - 17
      - The limiter holds only the mean of a rail that carries 10 MHz packets and a fast
        start-up edge at 1 V input.
      - serious
-     - Judged on the real multiplier at 1 V input in both ranges from empty.
-     - vout_limit in both ranges.
+     - A feed-forward capacitor carries the rail's edges and packets to the shunt gate,
+       and the limiter is judged on the real multiplier at 1 V input in both ranges from
+       empty.
+     - vout_limit and startup_clean_1v in both ranges; limiter_loop with the shunt at up
+       to 5 mA.
    * - 18
      - The detector deck claimed a halved-ramp check with unfilled placeholders.
      - minor
-     - The check was run and its numbers written in the deck; the ramp is now 1.6 ms.
+     - The check was run and its numbers written in the deck, again for the present
+       detector and ramp.
      - none needed (doc/failures.md).
    * - 19
      - Settling judged on a 3 mV window passes a slow tail; the pin amplitude includes
        harmonics.
      - minor
-     - Comes with the corner work.
-     - unit tests with that work.
+     - Settling on the trend of VOUT over three windows; the pin amplitude is the
+       carrier's fundamental at RFIN.
+     - tests/test_settle.py and tests/test_waveform.py.
    * - 20
      - L = 0.5 um rectifies far worse than L = 0.9 um.
      - minor
@@ -177,30 +190,32 @@ Review of the revised plan
      - A range diode behind an off switch still takes about V_P I_S from the carrier at the
        low range.
      - serious
-     - No range diode may see the carrier at the low range; comes with the corner work.
-     - efficiency at the cold corners; the bank's low-range cost, recorded then.
+     - At the low range every range diode is shorted from its DC terminal to its pump
+       node, so it sees no carrier.
+     - bank_power at the cold corners; efficiency at the cold corners.
    * - 22
      - Trim placement: full scale at fs_cold's maximum leaves ss_cold at 16 %.
      - serious
      - Full scale near 22, base near 9, pumps about 14 pF, confirmed by the ideal ladder.
-     - ``make feasibility`` at the chosen pump size, with the corner work.
+     - ``make feasibility`` at 7 and 14 pF; ``make sweep`` on the whole IP.
    * - 23
      - Detector mismatch scaled 5.4 times to the rail, and a Schmitt trigger of LVT N and P
        devices that move apart over the corners.
      - serious
-     - Sigma of at most 18 mV at the rail, hysteresis from the threshold stage; comes with
-       the corner work.
-     - ready rows at five corners with 30 samples.
+     - Sigma of at most 18 mV at the rail from long pair devices, and hysteresis from a
+       switched quarter on the threshold stage's standard side.
+     - ready rows at five corners with 30 samples (rise sigma 12 to 15 mV).
    * - 24
      - A standard-NMOS bias cannot serve both idle current at tt and a fast fall at the
        cold corners.
      - serious
-     - Bias from zero-VGS natives in series; comes with the corner work.
-     - idle_current; the brown-out fall in the detector deck, with that work.
+     - Bias from a 45 Mohm poly resistor into an LVT mirror, which stays within a factor
+       of 2.5 over the corners, instead of natives, which move about 90 times.
+     - idle_current; the brown-out fall in the detector deck.
    * - 25
      - CI CPU time once the layout lands.
      - serious
-     - 1 V rows on a short window, an adaptive code sweep.
+     - 1 V rows stop at 20 us; the code sweep is outside CI.
      - wall time printed by .ci/run.
    * - 26
      - The base groups alone cannot carry the rail past 0.75 V at fs_cold.
@@ -225,10 +240,10 @@ Second review of the plan
        to start the rail at fs_cold is far too wide at sf_hot and efficiency there falls
        near 2 %.
      - serious
-     - Held: the measured spread is 91 to 397 times. The hot corners' output and
-       efficiency rows are listed as unmet; the ideal ladder and three recorded attempts
-       come with the corner work.
-     - ``make spread``; efficiency and vout_low at every corner (listed).
+     - Held: the measured spread is 71 to 557 times. The arrays serve the cold corners,
+       and the hot corners' output and efficiency rows are listed as out of reach, with
+       the ideal ladder as analysis and the recorded attempts in doc/failures.md.
+     - ``make spread``; ``make feasibility``; efficiency and vout_low at every corner.
    * - S2
      - A false READY early in start-up passes every row, because the start-up row has only
        a maximum and the function row looks only at the end.

@@ -102,13 +102,16 @@ def mean_over(t, y, t0, t1):
     return float(area / (t1 - t0))
 
 
-def carrier_peak(t, v, period, cycles):
-    """Half the peak-to-peak value of v over the last whole periods."""
+def fundamental(t, v, period, cycles):
+    """Peak amplitude of the component of v at 1 / period over the last whole periods."""
     t, v = _trace(t, v)
     t0, t1 = window(t, period, cycles)
-    inside = (t >= t0) & (t <= t1)
-    samples = np.concatenate(([np.interp(t0, t, v)], v[inside]))
-    return float(0.5 * (samples.max() - samples.min()))
+    if not math.isclose(t1 - t0, cycles * period, rel_tol=1e-6):
+        raise ValueError(f"record is shorter than {cycles} periods")
+    phase = 2 * math.pi * t / period
+    cosine = mean_over(t, v * np.cos(phase), t0, t1)
+    sine = mean_over(t, v * np.sin(phase), t0, t1)
+    return float(2 * math.hypot(cosine, sine))
 
 
 def average_power(t, v, i, period, cycles):

@@ -8,12 +8,14 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
+import crossings_table  # noqa: E402
 import sweep_table  # noqa: E402
 import unit_spread  # noqa: E402
 
 
 def sweep_records(outputs):
-    return {code: {"code": code, "vout": vout, "efficiency": 10.0, "vin_pk": 0.2} for code, vout in enumerate(outputs)}
+    return {code: {"code": code, "hirange": 0, "vout": vout, "efficiency": 10.0, "vin_pk": 0.2}
+            for code, vout in enumerate(outputs)}
 
 
 @pytest.mark.parametrize("outputs, best", [
@@ -33,7 +35,7 @@ def write_sweep(folder, skip=None, drop=None):
     for code in range(8):
         if code == skip:
             continue
-        run = folder / "spec" / "rect" / f"tt_code_{code}.0_hirange_0.0_iload_1e-06_vpk_0.2"
+        run = folder / "spec" / "rect" / f"tt_code_{code}.0_hirange_0.0_iload_1e-06_start_0.6_vpk_0.2"
         run.mkdir(parents=True)
         record = sweep_records([0.5] * 8)[code]
         record.pop(drop, None)
@@ -57,6 +59,36 @@ def test_sweep_fails_on_a_record_without_output(tmp_path):
         sweep_table.read_records(tmp_path, "tt")
 
 
+def write_failed_run(folder, code, log):
+    run = folder / "spec" / "rect" / f"tt_code_{code}.0_hirange_0.0_iload_1e-06_start_0.6_vpk_0.2"
+    run.mkdir(parents=True)
+    (run / "command.log").write_text(log)
+
+
+def test_sweep_lists_an_unsettled_code_and_leaves_it_out_of_the_choice(tmp_path):
+    write_sweep(tmp_path, skip=7)
+    write_failed_run(tmp_path, 7, "rect: 60 us: 9.1 mV still to come on the trend\n"
+                     "rect: error: the output had not settled within 120 us (3.2 mV still to come)\n")
+    records = sweep_table.read_records(tmp_path, "tt")
+    assert "3.2 mV still to come" in records[7]["unsettled"]
+    assert sweep_table.best_code(records) == 0
+    lines, _ = sweep_table.section(records, "tt", 0)
+    assert "| 7 | | the output had not settled within 120 us (3.2 mV still to come) | | |" in lines
+
+
+def test_sweep_fails_on_a_run_that_stopped_for_another_reason(tmp_path):
+    write_sweep(tmp_path, skip=7)
+    write_failed_run(tmp_path, 7, "rect: error: ngspice failed\n")
+    with pytest.raises(SystemExit):
+        sweep_table.read_records(tmp_path, "tt")
+
+
+def test_sweep_fails_when_no_code_settled():
+    records = {code: {"code": code, "hirange": 0, "unsettled": "not settled"} for code in range(8)}
+    with pytest.raises(SystemExit):
+        sweep_table.best_code(records)
+
+
 def write_spread(folder, corners, hirange=0, scale=None):
     scale = scale or {}
     for corner in corners:
@@ -71,7 +103,7 @@ def test_spread_divides_by_the_units_and_takes_the_ratio(tmp_path):
     write_spread(tmp_path, unit_spread.CORNERS, scale={"fs_cold": 0.1, "sf_hot": 20.0})
     text, worst = unit_spread.table(unit_spread.read_records(tmp_path), "test")
     assert worst == pytest.approx(200.0)
-    assert "| D1 | 100 |" in text
+    assert "| D1 | 32 |" in text
     assert "does not cover" in text
 
 
@@ -85,3 +117,44 @@ def test_spread_refuses_a_high_range_record(tmp_path):
     write_spread(tmp_path, unit_spread.CORNERS, hirange=1)
     with pytest.raises(SystemExit):
         unit_spread.read_records(tmp_path)
+
+
+def test_sweep_fails_on_a_record_of_the_other_range(tmp_path):
+    write_sweep(tmp_path)
+    with pytest.raises(SystemExit):
+        sweep_table.read_records(tmp_path, "tt", hirange=1)
+
+
+def write_crossing(folder, rows, log=""):
+    (folder / "spec").mkdir(parents=True)
+    header = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |", "|---|---|---|---|---|---|---|---|"]
+    (folder / "spec" / "table.md").write_text("\n".join(header + rows) + "\n")
+    (folder / "run.log").write_text(log)
+
+
+def test_crossing_section_keeps_measured_rows(tmp_path):
+    write_crossing(tmp_path, ["| Knee | at most 1.8 | 1.7 | V | ss_cold temp=70.0 | 1.7 | 1.7 | met on the schematic |",
+                              "| Fall | at least 0.45 |  | V |  |  |  | not measured |"],
+                   "row fall, not measured: 1 of 1 runs gave no value: no line 'fall = number' was printed\n")
+    lines = crossings_table.section(tmp_path, tmp_path / "run.log", "limiter_knee", "limiter knee")
+    assert lines[0] == "## Limiter knee"
+    assert any("| Knee |" in line for line in lines)
+    assert not any("not measured" in line for line in lines)
+
+
+def test_crossing_section_lists_runs_that_stopped(tmp_path):
+    log = ("detector ss_cold temp=70.0: rise=0.59, fall=0.53, hysteresis=54\n"
+           "detector fs_cold temp=70.0: ngspice: exit code 1; see run.log\n"
+           "row ready_fall, not measured: 1 of 2 runs gave no value: at fs_cold temp=70.0, ngspice: exit code 1\n")
+    write_crossing(tmp_path, ["| Fall | at least 0.45 |  | V |  |  |  | not measured |"], log)
+    lines = crossings_table.section(tmp_path, tmp_path / "run.log", "detector", "detector")
+    assert "- ready_fall, not measured: 1 of 2 runs gave no value: at fs_cold temp=70.0, ngspice: exit code 1" in lines
+    assert "- detector ss_cold temp=70.0: rise=0.59, fall=0.53, hysteresis=54" in lines
+
+
+@pytest.mark.parametrize("rows", [None, [], ["| Fall | at least 0.45 |  | V |  |  |  | not measured |"]])
+def test_crossing_section_fails_without_a_measured_row(tmp_path, rows):
+    if rows is not None:
+        write_crossing(tmp_path, rows)
+    with pytest.raises(SystemExit):
+        crossings_table.section(tmp_path, tmp_path / "run.log", "detector", "detector")

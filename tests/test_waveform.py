@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.waveform import (average_power, carrier_peak, efficiency_percent, mean_over,
+from measure.waveform import (average_power, efficiency_percent, fundamental, mean_over,
                               read_table, ready_timing, window)
 
 CASES = Path(__file__).parent / "cases"
@@ -124,18 +124,31 @@ def test_mean_over_rejects_mismatched_lengths():
         mean_over(np.linspace(0.0, 1.0, 11), np.zeros(10), 0.2, 0.8)
 
 
-# Carrier peak and power
+# Carrier fundamental and power
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_carrier_peak_of_a_sine_on_an_offset_ignores_the_start(sign):
+def test_fundamental_of_a_sine_on_an_offset_ignores_the_start(sign):
     t, v = carrier_record(sign * 0.35, offset=0.7)
-    assert carrier_peak(t, v, PERIOD, 3) == pytest.approx(0.35, rel=1e-4)
+    assert fundamental(t, v, PERIOD, 3) == pytest.approx(0.35, rel=1e-4)
 
 
-def test_carrier_peak_rejects_a_short_record():
+def test_fundamental_leaves_out_harmonics_that_move_the_peak():
+    t = np.sort(np.concatenate((np.linspace(0, 5 * PERIOD, 1501), np.linspace(0, 5 * PERIOD, 377)[1:-1])))
+    phase = 2 * math.pi * t / PERIOD
+    v = 0.1 + 0.2 * np.sin(phase + 0.4) + 0.06 * np.sin(2 * phase) + 0.03 * np.cos(3 * phase)
+    assert fundamental(t, v, PERIOD, 4) == pytest.approx(0.2, rel=1e-3)
+    assert abs(0.5 * (v.max() - v.min()) - 0.2) > 0.015
+
+
+def test_fundamental_of_a_different_frequency_is_small():
+    t, v = carrier_record(0.35, periods=12)
+    assert fundamental(t, v, 2 * PERIOD, 4) < 1e-3
+
+
+def test_fundamental_rejects_a_short_record():
     t, v = carrier_record(0.35)
     with pytest.raises(ValueError):
-        carrier_peak(t, v, PERIOD, 11)
+        fundamental(t, v, PERIOD, 11)
 
 
 def test_average_power_of_an_in_phase_current():

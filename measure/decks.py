@@ -1,0 +1,199 @@
+"""Decks of the whole-IP rectifier bench"""
+
+import re
+from pathlib import Path
+
+from measure import inplace
+
+CARRIER = 10e6
+SOURCE_OHMS = 50.0
+OUTPUT_SIDE_UM = 100
+RANGE_CAPACITORS = ["xcr1", "xcr2", "xcr3", "xcr4"]
+DIODE_LINE = re.compile(r"^(XD(\d)(B|G\d|R))\s", re.IGNORECASE)
+
+
+def inverter_subcircuit(pdk_root):
+    library = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text().splitlines()
+    start = next(i for i, line in enumerate(text) if line.lower().startswith(".subckt sky130_fd_sc_hd__inv_1 "))
+    end = next(i for i in range(start, len(text)) if text[i].lower().startswith(".ends"))
+    return "\n".join(text[start:end + 1])
+
+
+def prelude(setup, title):
+    return "\n".join([
+        title,
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {setup['top']}",
+        setup["inverter"],
+        "",
+    ])
+
+
+def pins(code, hirange, supply):
+    """CODE0 to CODE2 and RANGE tied to supply or ground."""
+    if not 0 <= code <= 7:
+        raise ValueError(f"code {code} is not from 0 to 7")
+    ties = [supply if (code >> bit) & 1 else "0" for bit in range(3)]
+    ties.append(supply if hirange else "0")
+    return " ".join(ties)
+
+
+def whole_ip(code, hirange, iload):
+    return [
+        f"XDUT RFIN VOUT 0 READY {pins(code, hirange, 'VOUT')} pico_doubler",
+        f"RSRC SRC RFIN {SOURCE_OHMS}",
+        f"XCOUT VOUT 0 sky130_fd_pr__cap_mim_m3_1 w={OUTPUT_SIDE_UM} l={OUTPUT_SIDE_UM}",
+        f"ILOAD VOUT 0 {iload:g}",
+        "XLOAD READY 0 0 VOUT VOUT READY_B sky130_fd_sc_hd__inv_1",
+        "CW_READY_B READY_B 0 2f",
+    ]
+
+
+def start_levels(vout):
+    """Node levels of a warm start: stage nodes at k/4 of the output, pump nodes between."""
+    levels = {"vout": vout}
+    for k in range(1, inplace.STAGES):
+        levels[f"xdut.n{k}"] = k * vout / inplace.STAGES
+    for k in range(1, inplace.STAGES + 1):
+        middle = (2 * k - 1) * vout / (2 * inplace.STAGES)
+        levels[f"xdut.xmult.a{k}"] = middle
+        levels[f"xdut.xmult.ar{k}"] = middle
+    return levels
+
+
+def transient(setup, code, hirange, iload, source_amplitude, stop_us, start=None):
+    """Whole IP from empty capacitors, or from a warm start at output level start."""
+    deck = [prelude(setup, "whole IP transient")]
+    deck += whole_ip(code, hirange, iload)
+    deck.append(f"VSRC SRC 0 DC 0 SIN(0 {source_amplitude:.6g} {CARRIER:g})")
+    if start is not None:
+        deck.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in start_levels(start).items()))
+    bank = " ".join(f"@c.xdut.xmult.{name}.c1[i]" for name in RANGE_CAPACITORS)
+    deck += [
+        ".options method=gear",
+        ".control",
+        f"save v(src) v(rfin) v(vout) v(ready) v(xdut.rf) {bank}",
+        f"tran 1n {stop_us}u 0 2n uic",
+        f"wrdata transient.txt v(src) v(rfin) v(vout) v(ready) v(xdut.rf) {bank}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+def bank_columns():
+    return [f"@c.xdut.xmult.{name}.c1[i]" for name in RANGE_CAPACITORS]
+
+
+def input_gain(setup, code, hirange, iload):
+    """Small-signal gain from the source to RFIN at the carrier, from the empty state."""
+    deck = [prelude(setup, "input gain at the carrier")]
+    deck += whole_ip(code, hirange, iload)
+    deck += [
+        "VSRC SRC 0 DC 0 AC 1",
+        ".control",
+        f"ac lin 1 {CARRIER:g} {CARRIER:g}",
+        "let gain = mag(v(rfin))",
+        "echo gain_value $&gain",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+def ladder_nets(copy, node):
+    """Nets of one multiplier copy at a ladder node; a pump level has its range twin."""
+    if node.startswith("a"):
+        return [f"xm{copy}.{node}", f"xm{copy}.ar{node[1:]}"]
+    return [f"d{copy}{node}"]
+
+
+def diode_devices(netlist_text, code, hirange):
+    """The multiplier's diode device lines of each diode that conduct at a code and range."""
+    inside, devices = False, {number: [] for number in inplace.DIODES}
+    for line in netlist_text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "multiplier"
+            continue
+        if fields[0].lower() == ".ends":
+            inside = False
+            continue
+        match = DIODE_LINE.match(line) if inside else None
+        if not match:
+            continue
+        number, group = int(match.group(2)), match.group(3).upper()
+        on = group == "B" or (group == "R" and hirange) or (group.startswith("G") and (code >> int(group[1])) & 1)
+        if on:
+            devices[number].append(fields)
+    empty = [number for number, found in devices.items() if not any(f[0].upper().endswith("B") for f in found)]
+    if empty:
+        raise ValueError(f"the multiplier has no base device for diode {', '.join(map(str, empty))}")
+    return devices
+
+
+def single_devices(number, devices):
+    """Lines of one diode's conducting devices on their own, between nets SA<n> and SK<n>."""
+    lines = []
+    for fields in devices:
+        name, drain, gate, source, _body = fields[:5]
+        if drain != gate:
+            raise ValueError(f"{name} is not diode-connected")
+        lines.append(" ".join([f"XALONE{name[2:]}", f"SA{number}", f"SA{number}", f"SK{number}", "0"] + fields[5:]))
+    return lines
+
+
+def characterise(setup, code, hirange, vout, devices, sweep):
+    """I-V of each diode in place, and of the same devices on their own at the same levels.
+
+    Every ladder node of a multiplier copy is forced so that only its diode is biased,
+    with the diode's source at its operating level, and the diode's current is read at
+    its cathode. The range bank's pump nodes follow the low pump nodes, so a joined range
+    diode adds to its low diode as it does in operation.
+    Returns (deck, {diode: in-place columns}, {diode: single-device column}).
+    """
+    low, high, step = sweep
+    lines = [prelude(setup, "in-place diode characterisation")]
+    lines.append(f"VSEL SEL 0 {vout}")
+    lines.append(f"XSEL {pins(code, hirange, 'SEL')} SEL 0 B0 B1 B2 BN0 BN1 BN2 R RN range_select")
+    lines.append("VSWEEP SWEEP 0 0")
+    inplace_columns, single_columns = {}, {}
+    for number in inplace.DIODES:
+        lines.append(f"VRF{number} RF{number} 0 0")
+        lines.append(f"XM{number} RF{number} D{number}N4 0 D{number}N1 D{number}N2 D{number}N3 "
+                     "B0 B1 B2 BN0 BN1 BN2 R RN multiplier")
+        anode, cathode = inplace.terminals(number)
+        nodes = inplace.plan(number, vout)
+        for node, (level, slope) in nodes.items():
+            for index, net in enumerate(ladder_nets(number, node)):
+                name = f"{number}{node}{index}"
+                lines.append(f"EF{name} F{name} 0 VALUE={{{level:.4f} + {slope} * V(SWEEP)}}")
+                lines.append(f"VM{name} F{name} {net} 0")
+                if node == cathode:
+                    inplace_columns.setdefault(number, []).append(f"i(vm{name})")
+
+        # Same devices alone, body on ground
+        anode_level, anode_slope = nodes.get(anode, (0.0, 0))
+        cathode_level, cathode_slope = nodes[cathode]
+        lines.append(f"ESA{number} FSA{number} 0 VALUE={{{anode_level:.4f} + {anode_slope} * V(SWEEP)}}")
+        lines.append(f"VSA{number} FSA{number} SA{number} 0")
+        lines.append(f"ESK{number} FSK{number} 0 VALUE={{{cathode_level:.4f} + {cathode_slope} * V(SWEEP)}}")
+        lines.append(f"VSK{number} FSK{number} SK{number} 0")
+        lines += single_devices(number, devices[number])
+        single_columns[number] = f"i(vsk{number})"
+
+    names = [column for number in inplace.DIODES for column in inplace_columns[number]]
+    names += [single_columns[number] for number in inplace.DIODES]
+    lines += [
+        f".dc VSWEEP {low} {high} {step}",
+        ".control",
+        "run",
+        "wrdata characterise.txt " + " ".join(names),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", inplace_columns, single_columns

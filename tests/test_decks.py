@@ -1,0 +1,84 @@
+"""Rectifier deck tests"""
+
+import pytest
+
+from measure import decks
+
+NETLIST = """* cells
+.subckt rf_coupling RFIN RF GND
+XD1B X X Y GND sky130_fd_pr__nfet_03v3_nvt w=9 l=0.9
+.ends rf_coupling
+.subckt multiplier RF VOUT GND N1 N2 N3 B0 B1 B2 BN0 BN1 BN2 R RN
+XD1B GND GND A1 GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
+XD1G0 D1G0 D1G0 A1 GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
+XS1G0 D1G0 B0 GND GND sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1
+XD1G2 D1G2 D1G2 A1 GND sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 nf=4
+XD1R D1R D1R AR1 GND sky130_fd_pr__nfet_03v3_nvt w=40 l=0.9 nf=10
+""" + "\n".join(f"XD{n}B A A N GND sky130_fd_pr__nfet_03v3_nvt w={n} l=0.9" for n in range(2, 9)) + """
+.ends multiplier
+"""
+
+
+def names(devices, number):
+    return [fields[0] for fields in devices[number]]
+
+
+@pytest.mark.parametrize("code, hirange, expected", [
+    (0, 0, ["XD1B"]),
+    (1, 0, ["XD1B", "XD1G0"]),
+    (4, 0, ["XD1B", "XD1G2"]),
+    (5, 1, ["XD1B", "XD1G0", "XD1G2", "XD1R"]),
+    (0, 1, ["XD1B", "XD1R"]),
+])
+def test_diode_devices_follow_code_and_range(code, hirange, expected):
+    devices = decks.diode_devices(NETLIST, code, hirange)
+    assert names(devices, 1) == expected
+    assert names(devices, 8) == ["XD8B"]
+
+
+def test_diode_devices_reject_a_missing_base():
+    with pytest.raises(ValueError):
+        decks.diode_devices(NETLIST.replace("XD4B", "XQ4B"), 0, 0)
+
+
+def test_single_devices_tie_body_to_ground_and_keep_sizes():
+    devices = decks.diode_devices(NETLIST, 1, 0)
+    lines = decks.single_devices(1, devices[1])
+    assert lines[1] == "XALONE1G0 SA1 SA1 SK1 0 sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1"
+    assert lines[0].startswith("XALONE1B SA1 SA1 SK1 0 ")
+
+
+def test_single_devices_reject_a_device_that_is_not_a_diode():
+    with pytest.raises(ValueError):
+        decks.single_devices(1, [["XD1B", "A", "G", "K", "GND", "model"]])
+
+
+@pytest.mark.parametrize("code, hirange, expected", [(0, 0, "0 0 0 0"), (5, 0, "S 0 S 0"), (6, 1, "0 S S S"),
+                                                     (7, 1, "S S S S")])
+def test_pins_tie_bits_to_the_supply(code, hirange, expected):
+    assert decks.pins(code, hirange, "S") == expected
+
+
+def test_pins_reject_a_code_out_of_range():
+    with pytest.raises(ValueError):
+        decks.pins(8, 0, "S")
+
+
+def test_start_levels_put_stage_and_pump_nodes_in_order():
+    levels = decks.start_levels(0.8)
+    assert levels["vout"] == pytest.approx(0.8)
+    assert levels["xdut.n1"] == pytest.approx(0.2)
+    assert levels["xdut.n3"] == pytest.approx(0.6)
+    assert levels["xdut.xmult.a1"] == pytest.approx(0.1)
+    assert levels["xdut.xmult.ar4"] == pytest.approx(0.7)
+
+
+def test_characterise_meters_each_cathode_and_each_single_device():
+    setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
+    devices = decks.diode_devices(NETLIST, 7, 1)
+    deck, inplace_columns, single_columns = decks.characterise(setup, 7, 1, 0.72, devices, (-0.4, 0.15, 0.005))
+    assert len(inplace_columns[1]) == 2 and len(inplace_columns[2]) == 1
+    assert single_columns[8] == "i(vsk8)"
+    assert "XALONE1R SA1 SA1 SK1 0 " in deck
+    assert "EFSK1 " not in deck and "ESK1 FSK1 0 VALUE={0.0000 + -1 * V(SWEEP)}" in deck
+    assert ".dc VSWEEP -0.4 0.15 0.005" in deck

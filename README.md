@@ -18,48 +18,56 @@ READY once the rail can be used.
                                                                                 +-------+ +----------+
 ```
 
-This is the first cut of the whole circuit: every block is transistors, simulated from the
-schematic with estimated wire loads. Nothing is drawn yet.
+Every block is transistors, simulated from the schematic with estimated wire loads.
+Nothing is drawn yet.
 
 ## Results
 
-Schematic figures at the five corners. The rect rows come from
-`signoff sim signoff/pico_doubler.toml rect --corner CORNER`, the others from
-`signoff sim signoff/pico_doubler.toml detector idle limiter_loop limiter_knee`, on this tree. The
-last three limiter rows are the project's own, from the limiter's budget. The code
-is fixed at 7 at every corner (see below). Detector figures are the worst of 30 mismatch
-samples. A figure in bold misses its row, and "no settled run" means the bench stopped
-because the output was still moving after 100 us.
+Schematic figures at the five corners, from `signoff run signoff/pico_doubler.toml` on this
+tree (the CI run). The rect rows start from an empty output with each corner's code from
+results/trim_codes.json, shown in the first row. Detector figures are the range or the worst of 30
+mismatch samples. A figure in bold misses its row, and "no settled run" means that rect
+stopped because the output was still moving after 200 us.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| function (READY at the end) | 1 | 1 | 1 | **0** | no settled run | no settled run |
-| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.733 | **0.660** | **0.250** | no settled run | no settled run |
-| vout_high, 300 mV, 10 uA (V) | at least 0.70 | no settled run | **0.158** | **-0.115** | no settled run | **-0.102** |
-| efficiency, 200 mV, 1 uA (%) | at least 20 | **11.8** | 24.5 | **1.6** | no settled run | no settled run |
-| vout_limit, 1 V, both ranges (V) | at most 1.90 | 1.805 | **1.907** | 1.622 | 1.825 | 1.677 |
-| startup (us) | at most 40 | 17.5 | **51.8** | **not asserted** | no settled run | no settled run |
-| ready_rise (V) | 0.48 to 0.68 | 0.536 to 0.623 | 0.498 to 0.581 | **0.601 to 0.711** | **0.427 to 0.509** | **0.695 to 0.848** |
-| ready_fall, lowest (V) | at least 0.45 | 0.493 | **0.405** | 0.564 | **0.366** | 0.624 |
-| ready_hysteresis, lowest (mV) | at least 30 | 34.2 | 61.3 | 36.2 | 36.8 | 70.6 |
-| idle_current (nA) | at most 150 at tt | 78.9 | | | | |
-| limiter_stability (deg) | at least 45 | 73.1 | 72.7 | 74.9 | 69.0 | 79.0 |
-| limiter_knee, 1 mA point (V) | at most 1.80 when cold | 1.626 | 1.733 | 1.484 | 1.680 | 1.538 |
-| limiter_leak_1v0 (nA) | at most 40 at tt | 4.8 | | | | |
-| limiter_leak_0v8 (nA) | at most 10 when hot | | | 3.2 | | 2.1 |
+| code, low and high range | | 5 and 7 | 7 and 7 | 4 and 4 | 7 and 7 | 0 and 0 |
+| function (READY at the end) | 1 | 1 | 1 | **0** | 1 | **no settled run** |
+| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.768 | 0.789 | **0.127** | 0.710 | **no settled run** |
+| vout_high, 300 mV, 10 uA (V) | at least 0.70 | 1.027 | 0.922 | **0.139** | 0.783 | **0.167** |
+| efficiency, 200 mV, 1 uA (%) | at least 20 | **6.24** | **18.67** | **0.66** | 25.17 | **no settled run** |
+| vout_limit, 1 V, both ranges (V) | at most 1.90 | 1.655 | 1.757 | 1.514 | 1.718 | 1.571 |
+| startup (us) | at most 40 | 21.0 | 28.7 | **not asserted** | 21.3 | **no settled run** |
+| ready_rise (V) | 0.48 to 0.68 | 0.583 to 0.642 | 0.579 to 0.627 | 0.584 to 0.644 | 0.597 to 0.652 | 0.562 to 0.627 |
+| ready_fall, lowest (V) | at least 0.45 | 0.528 | 0.488 | 0.517 | 0.557 | 0.479 |
+| ready_hysteresis, lowest (mV) | at least 30 | 48.9 | 48.8 | 59.3 | 34.8 | 71.0 |
+| idle_current (nA) | at most 150 at tt | 98.1 | | | | |
+| limiter_stability (deg) | at least 45 | 84.7 | 83.2 | 88.8 | 80.0 | 91.5 |
+| limiter_knee, 1 mA point (V) | at most 1.80 when cold | | 1.708 | | 1.673 | |
+| limiter_leak_1v0 (nA) | at most 40 at tt | 12.1 | | | | |
+| limiter_leak_0v8 (nA) | at most 10 when hot | | | 7.06 | | 5.17 |
+| startup_clean, 200 mV (false READY) | 0 | 0 | 0 | 0 | 0 | **no settled run** |
+| startup_clean_1v, both ranges (false READY) | 0 | 0 | 0 | 0 | 0 | 0 |
+| bank_power (uW) | at most 0.1 when cold | | 0.054 | | 0.055 | |
+| inplace_agreement (%) | at most 10 at tt | 6.6 | | | | |
 | model_agreement | at most 30 mV | model not built | | | | |
 
-At tt the output row and the start-up row hold, and efficiency is 11.8 %. The kit's native
-is out of weak inversion at zero bias at tt and above, and an ideal ladder of it reaches at
-most 17 % at 0.70 V at tt, so the efficiency row may be out of reach there. Every row that
-is still open is listed with its reason in signoff/pending, which CI prints.
+The cold corners and tt hold every row but efficiency, which holds at fs_cold only. An
+ideal-capacitor ladder of the kit's native (results/feasibility.md) never reaches 0.70 V
+at 200 mV at ff_hot or sf_hot, and at tt its best efficiency at 0.70 V is 17.9 %, so
+those rows are out of reach with this diode. At ss_cold the trim rule takes the widest
+code, where the output still rises, and every arrangement that gives fs_cold 0.70 V has
+left ss_cold below 20 %. doc/failures.md gives the attempts, and signoff/pending, which
+CI prints, lists every open row.
 
-Until the real-number model picks the code at each corner, the code is fixed at 7, the
-code of highest output in `make sweep-tt` (results/sweep_tt.md, schematic, 0.733 V at
-11.8 %). The output was still rising at code 7 there. `make spread`
-(results/unit_spread.md, schematic) measures the unit I_S of every diode at its own source
-level: it moves 91 to 397 times from fs_cold to sf_hot, so the trim's span of 8 does not
-cover it. The hot corners therefore run far wider than their best width.
+The unit I_S of each diode moves 71 to 557 times from fs_cold to sf_hot
+(results/unit_spread.md), against a trim span of 2.3, which is why the hot corners run
+far wider than their best width.
+
+Away from the five corners, `make crossings` (results/crossings.md) finds the detector
+without a fall on the brown-out at sf at 0 C and short of hysteresis at fs at 70 C. The high
+range starts from 0 V at every cold crossing. Both detector faults are listed in
+signoff/pending and described in doc/failures.md.
 
 ## Ports
 
@@ -87,14 +95,23 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make test` runs the unit tests of the project's own measurements alone. `make sweep-tt`
-and `make spread` remake the two records in results/.
+`make test` runs the unit tests of the project's own measurements alone. Four targets
+remake the records in results/, outside CI:
+
+| Target | Record | Content |
+|---|---|---|
+| `make feasibility` | results/feasibility.md | ideal-capacitor ladder of the kit's natives against width at the five corners, checked against the kit's measured device facts |
+| `make sweep` | results/sweep.md, results/trim_codes.json | output and efficiency of the whole IP against the eight codes at the five corners in both ranges, and each corner's code of highest output |
+| `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners |
+| `make crossings` | results/crossings.md | the shortest bench of each block at ss and fs at 70 C, sf at 0 C, the high range started from 0 V when cold, and idle when hot |
+
+`make sweep` takes about an hour on eight cores and the others a few minutes to half an hour.
 
 | Path | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell pico_doubler |
-| benches/ | the rect command bench and the detector, idle, limiter_loop and limiter_knee decks |
-| measure/ | the bench's own measurements: diode fit, in-place bias plan, waveforms, amplitude |
+| benches/ | the rect and feasibility command benches and the detector, idle, limiter_loop and limiter_knee decks |
+| measure/ | the benches' own measurements: diode fit, in-place bias plan, decks, settling, trim codes, waveforms, amplitude |
 | tools/ | generators of the records in results/ and of the recorded test cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |

@@ -5,7 +5,7 @@ benches named beside them.
 
 ## Output margin at tt with 7 pF pump capacitors
 
-`make sweep-tt` with 7 pF pump capacitors (59 um by 59 um) gave 0.7079 V at code 7 and
+A sweep of the eight codes at tt alone (the first form of `make sweep`) with 7 pF pump capacitors (59 um by 59 um) gave 0.7079 V at code 7 and
 11.5 %, with the output still rising at the widest code. That left 8 mV over the
 specification's 0.70 V before any extraction loss. The droop of four pumps at 1 uA and
 10 MHz is about 14 mV each at 7 pF, and the diode arrays' own capacitance divides the
@@ -38,10 +38,11 @@ the bottom clamp sees no bias, and the current is read at the diode's cathode.
 The detector deck ramped 0.9 V in 200 us. In runs of the deck at tt with nominal devices
 and the ramp times edited, halving the rate moved the rise by 3.3 mV and
 the fall by 3.4 mV at tt, and the thresholds lay about 9 mV from those of a 3.2 ms ramp,
-because the current-starved threshold stage lags the rail. The deck now ramps 0.9 V in
-1.6 ms, where halving the rate moves the rise by 1.4 mV and the fall by 1.1 mV. The
-hysteresis read on the slow ramp is 43 mV at tt with nominal devices, against 58 mV on the
-fast one.
+because the current-starved threshold stage lags the rail. The deck then ramped 0.9 V in
+1.6 ms, where halving the rate moved the rise by 1.4 mV and the fall by 1.1 mV. The
+hysteresis read on the slow ramp was 43 mV at tt with nominal devices, against 58 mV on the
+fast one. The present deck ramps slowly only through the thresholds (0.40 to 0.72 V in
+1.5 ms), and its header gives the halved-ramp figures for the present detector.
 
 ## Ideal wire in the RF coupling
 
@@ -55,7 +56,8 @@ source level at the five corners. It moves 91 times (D1) to 397 times (D6) from 
 sf_hot, and the fitted n moves from 1.2 to 4.1, so the native leaves weak inversion at the
 hot corners. The trim spans 8, so it does not cover the spread. With code 7 fixed, the
 first condition is far from each corner's best width at the hot corners. The rows that
-this costs are listed in signoff/pending.
+this costs are listed in signoff/pending. The arrays now span 11 to 25 units (2.3), and the
+remade record gives 71 (D1) to 557 (D8); see the notes on the corners below.
 
 ## High range does not start
 
@@ -63,9 +65,12 @@ At 300 mV and 10 uA the output never rises at any corner (0.158 V at ss_cold, be
 at tt, ff_hot and sf_hot, schematic runs of rect). Every switch gated from the rail is off
 while the rail is low, so the base groups alone face the 10 uA sink, and the range
 switches at N1 and N2 are LVT NMOS whose gate drive at their stage level carries far less
-than 10 uA at the cold corners. Not fixed yet: the range switches are to be chosen for the
-gate drive they really get and the high range shown to start from 0 V. vout_high is listed
-in signoff/pending.
+than 10 uA at the cold corners. The switches at N1 to N3 are now natives at L = 0.9 um,
+which keep their drive with the body effect at their stage level, the switch at GND is an
+LVT NMOS and the one at VOUT an LVT PMOS. rect at 300 mV and 10 uA now gives 0.92 V at
+ss_cold and 0.78 V at fs_cold with code 7 (schematic, from 0.6 V), and the high range
+starts from 0 V at the cold corners in `make crossings`. At the hot corners it still
+fails; see below.
 
 ## Output limit at ss_cold in the high range
 
@@ -73,9 +78,11 @@ At 1 V input in the high range, rect at ss_cold reads a highest output of 1.907 
 the specification's 1.90 V, although the limiter_knee deck (schematic) gives 1 mA at 1.73 V there.
 Read from the circuit, the likely cause is that the shunt gate is fed through the 40 Mohm
 pull-down and a 25 fF lead capacitor, so it follows the mean of the rail and not the
-start-up edge. Not fixed yet: the limiter needs a
-faster path from VOUT to the shunt gate. vout_limit is listed, and the other corners are
-guarded by vout_limit_held.
+start-up edge. A 160 fF feed-forward capacitor from VOUT to the gate now carries
+the edge and the charge packets, the pull-down went from 40 to 10 Mohm, and the shunt from
+100 to 500 um. With code 7, rect at 1 V gives at most 1.788 V at ss_cold in the high range
+(schematic, 20 us window), and the limiter_loop deck keeps at least 80 degrees with the
+shunt at up to 5 mA.
 
 ## Output at the other corners with code 7
 
@@ -95,6 +102,115 @@ fs_cold to 0.848 V at sf_hot, and falls down to 0.366 V at fs_cold. Its threshol
 standard NMOS against natives, and the kit's native moves opposite to the standard NMOS
 in the fs and sf sections, so the difference doubles the process shift. The same
 detector asserts READY before the rail reaches 0.48 V on a 1 V start at ff_hot and
-fs_cold (rect on the schematic). Not fixed yet: the threshold is to be built from a
-standard and an LVT NMOS, which move together. The ready rows and the start-up rows are
-listed.
+fs_cold (rect on the schematic). The threshold is now a pair of a long standard NMOS on
+VOUT and a long LVT NMOS on a 7/9 poly divider tap, whose difference moves 100 to 114 mV
+over the corners, with the hysteresis from a quarter-width device that READY switches onto
+the standard side. The detector deck with 30 samples gives rises of 0.562 to 0.652 V,
+falls down to 0.479 V (sf_hot, slow ramp) and 0.488 V (ss_cold, brown-out), and
+hysteresis of at least 34.8 mV (fs_cold).
+
+## READY lifted by a leaky pull-up at a low rail
+
+The first cut of the new detector raised READY above half of VOUT with the rail between
+0.1 and 0.22 V at fs_cold and ff_hot (detector deck, nominal devices, a DC sweep of the
+rail). Below about 0.25 V the LVT inverters do not invert, and the LVT PMOS of READY's
+pull-up leaked more than the pull-down sank. That pull-up is now a standard-threshold
+PMOS, and READY stays below half of VOUT from 0.1 V on at every corner.
+
+## Detector current against the cold corners' output
+
+The new detector draws 41 nA at ss_cold and 59 nA at fs_cold with the rail at 0.70 V (idle
+deck at that level), against 9 and 5 nA for the first detector, whose native bias starves
+when cold. That extra load cost fs_cold about 7 mV: rect at code 7 (schematic, from
+0.6 V) fell from 0.703 V to 0.697 V. Two lower-power variants were run on the detector
+deck with nominal devices. A divider of four times the resistance saved 13 nA at ss_cold
+but let READY fall at 0.367 V on the brown-out at sf_hot, and a bias resistor of twice or
+three times the value left READY high through the whole brown-out. The detector was kept,
+and the base of every diode array went from 9 to 11 units, which gives fs_cold 0.706 V.
+
+## Idle range bank at the low range
+
+At the low range each range diode is shorted from its DC terminal to its pump node, so it
+sees no carrier. The bank still took 0.18 uW at ss_cold and 0.13 uW at fs_cold (rect,
+bank_power, code 7, first condition from empty), against a budget of 0.1 uW. Narrowing
+the bank's diodes alone did not help (0.19 uW at 10 units, 0.21 uW at 5 units), which
+showed that the loss is the carrier charging the range switches' junctions through the
+shorts. The bank is now 5 units a diode with every switch at an eighth of its former
+width: 0.054 uW at ss_cold and 0.055 uW at fs_cold, and ss_cold's efficiency rose from
+18.02 to 18.67 %. The switch at VOUT had first been an LVT PMOS at L = 0.35 um, which
+leaks 1 uA at fs_cold when off and let the idle bank rectify through it (in-place fit 302 %
+off at fs_cold); at L = 1 um it leaks 0.2 nA.
+
+## Efficiency at ss_cold under the trim rule
+
+The trim rule takes the code of highest output, and at ss_cold the output is still
+rising at the widest code, so ss_cold always runs at full scale. The ideal ladder
+(results/feasibility.md) keeps 20 % at ss_cold only up to scale 25.3 with 14 pF pumps,
+while fs_cold needs 19.3 for 0.70 V, a window of 6 scale steps before switches,
+strays and the detector's current. Four arrangements were run (rect on the schematic,
+code 7, first condition, figures at ss_cold and fs_cold):
+
+| Attempt | Change | ss_cold efficiency | fs_cold output |
+|---|---|---|---|
+| 1 | arrays of 1 + code units, 13.8 pF pumps | 24.8 % | 0.547 V |
+| 2 | arrays of 8 to 22 units, native range switches | 19.1 % | 0.696 V |
+| 3 | 20 pF pumps, 45 pF range pumps, wide PMOS shorts at the top | 19.6 % | 0.696 V |
+| 4 | 9 to 23 units | 18.97 % | 0.704 V |
+| 5 | 11 to 25 units, new detector | 18.02 % | 0.707 V |
+| 6 | 5-unit range bank, switches at an eighth | 18.67 % | 0.710 V |
+
+Every arrangement that gives fs_cold 0.70 V leaves ss_cold below 20 %: switch drops,
+wire loads, the idle bank and the detector's 50 nA take about 1.5 points of the ideal
+ladder's 20.2 % at scale 25. The efficiency row at ss_cold stays listed as unmet with its
+best figure, and efficiency_held guards fs_cold.
+
+## The low range at the hot corners and at tt
+
+The ideal ladder never reaches 0.70 V at ff_hot (best 0.636 V at scale 4, 14 pF) or at
+sf_hot (best 0.543 V at scale 2.3), and at tt its best efficiency at 0.70 V is 17.9 %
+(results/feasibility.md). The diode is the kit's native, which leaves weak inversion at
+zero bias when hot, so the forward-to-reverse ratio that rectifies the carrier collapses
+whatever the width. The arrays that the cold corners need are ten times wider than the
+hot corners' best width. rect on the schematic gave ff_hot 0.250 V with arrays of 1 to 8
+units (attempt 1 above), 0.093 V with 9 to 23 units (attempt 4), and 0.128 V at ff_hot
+and 0.129 V at sf_hot at the best code of the present arrays (`make sweep`, results/sweep.md). function, vout_low and startup at ff_hot and
+sf_hot, and efficiency at tt, ff_hot and sf_hot, stay listed as out of reach.
+
+## The high range at the hot corners
+
+At 300 mV and 10 uA the ideal ladder with 51 pF pumps reaches 0.967 V at ff_hot (scale 13)
+and 0.829 V at sf_hot (scale 9), but only at narrow scales, and the whole IP stays far
+below. rect on the schematic at code 0, from 0.6 V, gave ff_hot 0.20 V and sf_hot 0.14 V
+with a 10-unit bank, and 0.42 V and 0.19 V with the 5-unit bank, while a 40-unit bank at
+code 7 gave sf_hot 0.068 V. From empty with the recorded codes, the sign-off run gives
+0.139 V at ff_hot (code 4) and 0.167 V at sf_hot (code 0). Of 64 to 68 uW taken from the carrier, 33 to 41 uW went into
+the range pump capacitors. The likely cause, not yet separated by a run, is that the
+zero-gate natives that short or switch the bank conduct microamperes when hot. vout_high
+stays listed at ff_hot and sf_hot.
+
+## 1 V start in the high range at the hot corners
+
+At 1 V input in the high range with code 7, the rail at ff_hot carried 1.0 V of 10 MHz
+ripple (0.48 to 1.52 V once settled, rect on the schematic). The likely cause is that the
+top diodes conduct in both directions at that swing when hot, so VOUT follows the 45 pF
+range pump node in part and the 20 pF output cannot hold it; no run has split the ripple
+by path. READY rose while the troughs were still at 0.2 to 0.33 V, which rect flagged as a
+false assertion at ff_hot and sf_hot. Raising the limiter's hot knee with a native sink
+four times wider lifted it by only 46 mV at ff_hot (limiter_knee deck), which moves the
+crests and not the early troughs, so it was not kept. The trim codes of `make sweep` are
+narrower at the hot corners (4 at ff_hot, 0 at sf_hot), and with them the settled ripple
+is 0.64 V at ff_hot (0.87 to 1.51 V) and 0.56 V at sf_hot, and no false assertion is
+flagged at any corner (sign-off run on the schematic). Code 7 at the hot corners would
+still show it.
+
+## Detector at the temperature crossings
+
+`make crossings` runs the detector deck with 30 samples at ss and fs at 70 C and at sf at
+0 C (results/crossings.md). At ss at 70 C every row holds. At sf at 0 C no sample finds a
+fall on the brown-out, and with nominal devices the slow fall comes at 0.436 V. The
+nominal trace shows the PMOS mirror's diode node 16 to 200 mV above ground while the rail
+goes from 0.44 to 0.70 V, so the LVT side of the pair has little headroom and the pair
+hardly resolves; the gain stage then holds Y, and READY, high. At fs at 70 C two samples
+give no threshold, and nominal devices give 21 mV of hysteresis and a brown-out fall at
+0.418 V. Neither is mended: it needs a load for the pair that leaves headroom at a 0.45 V
+rail when the PMOS is slow and cold. Both are listed in signoff/pending.
