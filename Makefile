@@ -18,13 +18,14 @@ check: test
 first:
 	signoff sim $(CONFIG) rect --corner tt $(FIRST) --out build/first
 
-# Unit I_S and n of every diode at the five corners
+# Unit I_S and n of every diode at the five corners, and the range bank joined
 # signoff sim exits non-zero here because the rows' figures are left out; the table's
 # generator fails on any missing record instead.
 spread:
 	mkdir -p build results
 	-signoff sim $(CONFIG) rect --corner $(CORNERS) --at characterise_only=1 --at code=7 $(FIRST) -j $(JOBS) --out build/spread > build/spread.log 2>&1
-	python3 tools/unit_spread.py build/spread results/unit_spread.md "make spread"
+	-signoff sim $(CONFIG) rect --corner $(CORNERS) --at characterise_only=1 --at code=7 --at vpk=0.3 --at iload=1e-5 --at hirange=1 -j $(JOBS) --out build/spread-high > build/spread-high.log 2>&1
+	python3 tools/unit_spread.py build/spread build/spread-high results/unit_spread.md "make spread"
 
 # Output and efficiency against the eight codes at the five corners in both ranges
 # Runs start warm at 0.6 V and settle on their trend. signoff sim exits non-zero for the

@@ -135,12 +135,12 @@ XK6R D6R RN AR3 GND sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 nf=1 ad=1.16 as=1.16 p
 * D7 range clamp
 XD7R D7R D7R AR4 GND sky130_fd_pr__nfet_03v3_nvt w=54 l=0.9 nf=7 ad=6.711 as=11.19 pd=48.03 ps=80.04
 XS7R D7R R N3 GND sky130_fd_pr__nfet_03v3_nvt w=43.12 l=0.9 nf=4 ad=6.253 as=9.38 pd=44.28 ps=66.43
-XK7R D7R R AR4 VOUT sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 ; PMOS, since the node rises near VOUT where a native short has no drive; 300 ohm at ss_cold
+XK7R D7R R AR4 VOUT sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=2.9 as=8.7 pd=20.58 ps=61.74 ; PMOS, since the node rises near VOUT where a native short has no drive; L = 1 um, since 0.35 um leaks around D8R at fs_cold in the high range
 
 * D8 range transfer
 XD8R AR4 AR4 D8R GND sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 XS8R D8R RN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=5.8 as=11.6 pd=41.16 ps=82.32 ; L = 1 um: at 0.35 um it leaks 1 uA at fs_cold when off, and the idle bank rectifies through it
-XK8R D8R R AR4 VOUT sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
+XK8R D8R R AR4 VOUT sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=2.9 as=8.7 pd=20.58 ps=61.74
 
 * wire loads: MIM bottom plates at 2 % of each capacitor, routing estimates elsewhere
 CW_RF RF GND 5.2p ; bottom plates of 260 pF of MIM on RF

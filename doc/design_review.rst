@@ -121,8 +121,9 @@ Review after the first landing
      - Range switches chosen for their gate drive at each stage level: natives at N1 to N3,
        an LVT NMOS at GND and an LVT PMOS at VOUT, with their off leakage read at the hot
        corners.
-     - vout_high at every corner; the high range started from 0 V at the cold corners in
-       ``make crossings`` (results/crossings.md).
+     - vout_high at every corner; every range diode joining at every corner in
+       ``make spread`` (results/unit_spread.md); the high range started from 0 V at the
+       cold corners in ``make crossings`` (results/crossings.md).
    * - 14
      - READY judged against half of VOUT alone reports ready on a dead rail at ff_hot.
      - serious

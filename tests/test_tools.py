@@ -107,6 +107,22 @@ def test_spread_divides_by_the_units_and_takes_the_ratio(tmp_path):
     assert "does not cover" in text
 
 
+def test_join_table_flags_a_range_diode_that_stays_apart(tmp_path):
+    write_spread(tmp_path / "low", unit_spread.CORNERS)
+    write_spread(tmp_path / "high", unit_spread.CORNERS, hirange=1, scale={"fs_cold": 1.02})
+    low = unit_spread.read_records(tmp_path / "low")
+    high = unit_spread.read_records(tmp_path / "high", hirange=1)
+    for record in high.values():
+        record["diodes"]["D1"]["is_alone_a"] = record["diodes"]["D1"]["is_a"]
+    for corner in unit_spread.CORNERS:
+        if corner != "fs_cold":
+            high[corner]["diodes"]["D1"]["is_a"] *= 1.2
+    text, apart = unit_spread.join_table(low, high)
+    assert apart == ["D1 at fs_cold"]
+    assert "| expected | 1.20 |" in text
+    assert "| D1 | 1.20 | 1.20 | 1.20 | 1.02 | 1.20 |" in text
+
+
 def test_spread_fails_on_a_missing_corner(tmp_path):
     write_spread(tmp_path, unit_spread.CORNERS[:-1])
     with pytest.raises(SystemExit):

@@ -14,16 +14,51 @@ CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
 TRIM_SPAN = 25 / 11
 BASE_UNITS = 11
 STEP_UNITS = 2
+BANK_UNITS = 5
 
 
-def read_records(folder):
+def read_records(folder, hirange=0):
     records = {}
     for corner in CORNERS:
         path, record = one_record(folder, f"{corner}_*", corner, "unit_spread")
-        if record.get("hirange") != 0 or "diodes" not in record:
-            sys.exit(f"unit_spread: {path} is not a low-range characterisation")
+        if record.get("hirange") != hirange or "diodes" not in record:
+            sys.exit(f"unit_spread: {path} is not a characterisation at range {hirange}")
         records[corner] = record
     return records
+
+
+def join_table(low, high):
+    """I_S with the range bank joined over I_S without it, against the ratio of their units."""
+    lines = [
+        "## Range bank joined",
+        "",
+        "The same characterisation with RANGE at 1 joins each range diode to its low diode. The table gives "
+        f"I_S at RANGE 1 over I_S at RANGE 0, against ({BASE_UNITS} + 2 x code + {BANK_UNITS}) over "
+        f"({BASE_UNITS} + 2 x code) units. A range diode counts as joined where the ratio reaches at least "
+        "half of the expected increase. The last row is the worst disagreement of an in-place fit at RANGE 1 "
+        "with the same devices alone.",
+        "",
+        "| Diode | " + " | ".join(CORNERS) + " |",
+        "|---" * (len(CORNERS) + 1) + "|",
+    ]
+    expected = {c: 1 + BANK_UNITS / (BASE_UNITS + STEP_UNITS * low[c]["code"]) for c in CORNERS}
+    apart = []
+    for name in low[CORNERS[0]]["diodes"]:
+        cells = []
+        for corner in CORNERS:
+            if high[corner]["code"] != low[corner]["code"]:
+                sys.exit(f"unit_spread: the two ranges were characterised at different codes at {corner}")
+            ratio = high[corner]["diodes"][name]["is_a"] / low[corner]["diodes"][name]["is_a"]
+            if ratio < 1 + (expected[corner] - 1) / 2:
+                apart.append(f"{name} at {corner}")
+            cells.append(f"{ratio:.2f}")
+        lines.append(f"| {name} | " + " | ".join(cells) + " |")
+    lines.append("| expected | " + " | ".join(f"{expected[c]:.2f}" for c in CORNERS) + " |")
+    agreement = [max(abs(d["is_a"] / d["is_alone_a"] - 1) for d in high[c]["diodes"].values()) for c in CORNERS]
+    lines.append("| fit against alone | " + " | ".join(f"{100 * a:.1f} %" for a in agreement) + " |")
+    verdict = "Every range diode joins at every corner." if not apart else f"Not joined: {', '.join(apart)}."
+    lines += ["", verdict]
+    return "\n".join(lines) + "\n", apart
 
 
 def table(records, command):
@@ -55,12 +90,14 @@ def table(records, command):
 
 
 def main():
-    if len(sys.argv) != 4:
-        sys.exit("usage: unit_spread.py RUN_FOLDER OUTPUT.md COMMAND")
-    folder, output, command = Path(sys.argv[1]), Path(sys.argv[2]), sys.argv[3]
-    text, worst = table(read_records(folder), command)
-    output.write_text(text)
-    print(f"unit_spread: largest S {worst:.1f}, written to {output}", flush=True)
+    if len(sys.argv) != 5:
+        sys.exit("usage: unit_spread.py LOW_RANGE_FOLDER HIGH_RANGE_FOLDER OUTPUT.md COMMAND")
+    low_folder, high_folder, output, command = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3]), sys.argv[4]
+    low = read_records(low_folder)
+    text, worst = table(low, command)
+    joined, apart = join_table(low, read_records(high_folder, hirange=1))
+    output.write_text(text + "\n" + joined)
+    print(f"unit_spread: largest S {worst:.1f}, {len(apart)} range diodes not joined, written to {output}", flush=True)
 
 
 if __name__ == "__main__":

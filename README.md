@@ -31,13 +31,13 @@ stopped because the output was still moving after 200 us.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| code, low and high range | | 5 and 7 | 7 and 7 | 4 and 4 | 7 and 7 | 0 and 0 |
+| code, low and high range | | 5 and 7 | 7 and 7 | 2 and 0 | 7 and 7 | 0 and 0 |
 | function (READY at the end) | 1 | 1 | 1 | **0** | 1 | **no settled run** |
-| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.768 | 0.789 | **0.127** | 0.710 | **no settled run** |
-| vout_high, 300 mV, 10 uA (V) | at least 0.70 | 1.027 | 0.922 | **0.139** | 0.783 | **0.167** |
-| efficiency, 200 mV, 1 uA (%) | at least 20 | **6.24** | **18.67** | **0.66** | 25.17 | **no settled run** |
-| vout_limit, 1 V, both ranges (V) | at most 1.90 | 1.655 | 1.757 | 1.514 | 1.718 | 1.571 |
-| startup (us) | at most 40 | 21.0 | 28.7 | **not asserted** | 21.3 | **no settled run** |
+| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.768 | 0.790 | **0.127** | 0.711 | **no settled run** |
+| vout_high, 300 mV, 10 uA (V) | at least 0.70 | 1.029 | 0.923 | **0.142** | 0.787 | **0.167** |
+| efficiency, 200 mV, 1 uA (%) | at least 20 | **6.25** | **18.72** | **0.67** | 25.16 | **no settled run** |
+| vout_limit, 1 V, both ranges (V) | at most 1.90 | 1.654 | 1.755 | 1.510 | 1.715 | 1.570 |
+| startup (us) | at most 40 | 20.5 | 27.9 | **not asserted** | 20.2 | **no settled run** |
 | ready_rise (V) | 0.48 to 0.68 | 0.583 to 0.642 | 0.579 to 0.627 | 0.584 to 0.644 | 0.597 to 0.652 | 0.562 to 0.627 |
 | ready_fall, lowest (V) | at least 0.45 | 0.528 | 0.488 | 0.517 | 0.557 | 0.479 |
 | ready_hysteresis, lowest (mV) | at least 30 | 48.9 | 48.8 | 59.3 | 34.8 | 71.0 |
@@ -48,7 +48,7 @@ stopped because the output was still moving after 200 us.
 | limiter_leak_0v8 (nA) | at most 10 when hot | | | 7.06 | | 5.17 |
 | startup_clean, 200 mV (false READY) | 0 | 0 | 0 | 0 | 0 | **no settled run** |
 | startup_clean_1v, both ranges (false READY) | 0 | 0 | 0 | 0 | 0 | 0 |
-| bank_power (uW) | at most 0.1 when cold | | 0.054 | | 0.055 | |
+| bank_power (uW) | at most 0.1 when cold | | 0.042 | | 0.053 | |
 | inplace_agreement (%) | at most 10 at tt | 6.6 | | | | |
 | model_agreement | at most 30 mV | model not built | | | | |
 
@@ -102,7 +102,7 @@ remake the records in results/, outside CI:
 |---|---|---|
 | `make feasibility` | results/feasibility.md | ideal-capacitor ladder of the kit's natives against width at the five corners, checked against the kit's measured device facts |
 | `make sweep` | results/sweep.md, results/trim_codes.json | output and efficiency of the whole IP against the eight codes at the five corners in both ranges, and each corner's code of highest output |
-| `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners |
+| `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners, and the range bank joined at RANGE 1 |
 | `make crossings` | results/crossings.md | the shortest bench of each block at ss and fs at 70 C, sf at 0 C, the high range started from 0 V when cold, and idle when hot |
 
 `make sweep` takes about an hour on eight cores and the others a few minutes to half an hour.

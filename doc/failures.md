@@ -137,9 +137,15 @@ the bank's diodes alone did not help (0.19 uW at 10 units, 0.21 uW at 5 units), 
 showed that the loss is the carrier charging the range switches' junctions through the
 shorts. The bank is now 5 units a diode with every switch at an eighth of its former
 width: 0.054 uW at ss_cold and 0.055 uW at fs_cold, and ss_cold's efficiency rose from
-18.02 to 18.67 %. The switch at VOUT had first been an LVT PMOS at L = 0.35 um, which
+18.02 to 18.67 %. With the top shorts below, the sign-off run gives 0.042 and 0.053 uW. The switch at VOUT had first been an LVT PMOS at L = 0.35 um, which
 leaks 1 uA at fs_cold when off and let the idle bank rectify through it (in-place fit 302 %
-off at fs_cold); at L = 1 um it leaks 0.2 nA.
+off at fs_cold); at L = 1 um it leaks 0.2 nA. The two PMOS shorts at the top of the bank
+had the same fault the other way round: at L = 0.35 um they leaked around D8R in the high
+range at fs_cold, where the in-place fit of D8 with the bank joined read 1.87 times its
+low-range I_S against 1.20 expected and 57 % off the same devices alone. At 30 um and
+L = 1 um they read 1.20 and 12 %, and fs_cold's output at 300 mV and 10 uA rose from 0.783
+to 0.787 V (rect on the schematic, code 7). `make spread` now records the joined bank at
+every corner (results/unit_spread.md).
 
 ## Efficiency at ss_cold under the trim rule
 
@@ -147,7 +153,7 @@ The trim rule takes the code of highest output, and at ss_cold the output is sti
 rising at the widest code, so ss_cold always runs at full scale. The ideal ladder
 (results/feasibility.md) keeps 20 % at ss_cold only up to scale 25.3 with 14 pF pumps,
 while fs_cold needs 19.3 for 0.70 V, a window of 6 scale steps before switches,
-strays and the detector's current. Four arrangements were run (rect on the schematic,
+strays and the detector's current. Seven arrangements were run (rect on the schematic,
 code 7, first condition, figures at ss_cold and fs_cold):
 
 | Attempt | Change | ss_cold efficiency | fs_cold output |
@@ -158,10 +164,11 @@ code 7, first condition, figures at ss_cold and fs_cold):
 | 4 | 9 to 23 units | 18.97 % | 0.704 V |
 | 5 | 11 to 25 units, new detector | 18.02 % | 0.707 V |
 | 6 | 5-unit range bank, switches at an eighth | 18.67 % | 0.710 V |
+| 7 | top PMOS shorts at 30 um and L = 1 um (as built) | 18.72 % | 0.711 V |
 
 Every arrangement that gives fs_cold 0.70 V leaves ss_cold below 20 %: switch drops,
 wire loads, the idle bank and the detector's 50 nA take about 1.5 points of the ideal
-ladder's 20.2 % at scale 25. The efficiency row at ss_cold stays listed as unmet with its
+ladder's 20.2 % at scale 25 (attempt 7 is the sign-off run). The efficiency row at ss_cold stays listed as unmet with its
 best figure, and efficiency_held guards fs_cold.
 
 ## The low range at the hot corners and at tt
@@ -173,7 +180,8 @@ zero bias when hot, so the forward-to-reverse ratio that rectifies the carrier c
 whatever the width. The arrays that the cold corners need are ten times wider than the
 hot corners' best width. rect on the schematic gave ff_hot 0.250 V with arrays of 1 to 8
 units (attempt 1 above), 0.093 V with 9 to 23 units (attempt 4), and 0.128 V at ff_hot
-and 0.129 V at sf_hot at the best code of the present arrays (`make sweep`, results/sweep.md). function, vout_low and startup at ff_hot and
+and 0.129 V at sf_hot at the best settled code of the present arrays (`make sweep`,
+results/sweep.md). function, vout_low and startup at ff_hot and
 sf_hot, and efficiency at tt, ff_hot and sf_hot, stay listed as out of reach.
 
 ## The high range at the hot corners
@@ -183,7 +191,7 @@ and 0.829 V at sf_hot (scale 9), but only at narrow scales, and the whole IP sta
 below. rect on the schematic at code 0, from 0.6 V, gave ff_hot 0.20 V and sf_hot 0.14 V
 with a 10-unit bank, and 0.42 V and 0.19 V with the 5-unit bank, while a 40-unit bank at
 code 7 gave sf_hot 0.068 V. From empty with the recorded codes, the sign-off run gives
-0.139 V at ff_hot (code 4) and 0.167 V at sf_hot (code 0). Of 64 to 68 uW taken from the carrier, 33 to 41 uW went into
+0.142 V at ff_hot and 0.167 V at sf_hot (code 0 at both). Of 64 to 68 uW taken from the carrier, 33 to 41 uW went into
 the range pump capacitors. The likely cause, not yet separated by a run, is that the
 zero-gate natives that short or switch the bank conduct microamperes when hot. vout_high
 stays listed at ff_hot and sf_hot.
@@ -198,10 +206,10 @@ by path. READY rose while the troughs were still at 0.2 to 0.33 V, which rect fl
 false assertion at ff_hot and sf_hot. Raising the limiter's hot knee with a native sink
 four times wider lifted it by only 46 mV at ff_hot (limiter_knee deck), which moves the
 crests and not the early troughs, so it was not kept. The trim codes of `make sweep` are
-narrower at the hot corners (4 at ff_hot, 0 at sf_hot), and with them the settled ripple
-is 0.64 V at ff_hot (0.87 to 1.51 V) and 0.56 V at sf_hot, and no false assertion is
-flagged at any corner (sign-off run on the schematic). Code 7 at the hot corners would
-still show it.
+narrower at the hot corners in the high range (0 at ff_hot and sf_hot), and with them the
+settled ripple is 0.55 V at ff_hot (0.96 to 1.51 V) and 0.56 V at sf_hot, and no false
+assertion is flagged at any corner (sign-off run on the schematic). Code 7 at the hot
+corners would still show it.
 
 ## Detector at the temperature crossings
 

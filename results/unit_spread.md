@@ -15,3 +15,22 @@ Each diode is held at its own source level with a 0.72 V output, every code grou
 | D8 | 222 | 24.1 | 1.91e+03 | 7.27 | 4.05e+03 | 1.62 | 1.35 | 2.07 | 1.22 | 2.55 | 557.4 |
 
 Largest spread S = 557.4. The trim's span of 2.27 (11 to 25 units) does not cover it.
+
+## Range bank joined
+
+The same characterisation with RANGE at 1 joins each range diode to its low diode. The table gives I_S at RANGE 1 over I_S at RANGE 0, against (11 + 2 x code + 5) over (11 + 2 x code) units. A range diode counts as joined where the ratio reaches at least half of the expected increase. The last row is the worst disagreement of an in-place fit at RANGE 1 with the same devices alone.
+
+| Diode | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| D1 | 1.33 | 1.33 | 1.33 | 1.31 | 1.34 |
+| D2 | 1.18 | 1.19 | 1.17 | 1.18 | 1.17 |
+| D3 | 1.19 | 1.19 | 1.21 | 1.19 | 1.22 |
+| D4 | 1.20 | 1.19 | 1.20 | 1.19 | 1.21 |
+| D5 | 1.20 | 1.20 | 1.21 | 1.20 | 1.22 |
+| D6 | 1.22 | 1.22 | 1.23 | 1.21 | 1.23 |
+| D7 | 1.22 | 1.22 | 1.22 | 1.22 | 1.21 |
+| D8 | 1.23 | 1.22 | 1.23 | 1.20 | 1.18 |
+| expected | 1.20 | 1.20 | 1.20 | 1.20 | 1.20 |
+| fit against alone | 13.4 % | 13.2 % | 15.9 % | 12.3 % | 13.5 % |
+
+Every range diode joins at every corner.
