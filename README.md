@@ -49,6 +49,8 @@ stopped because the output was still moving after 200 us.
 | startup_clean, 200 mV (false READY) | 0 | 0 | 0 | 0 | 0 | **no settled run** |
 | startup_clean_1v, both ranges (false READY) | 0 | 0 | 0 | 0 | 0 | 0 |
 | bank_power (uW) | at most 0.1 when cold | | 0.042 | | 0.053 | |
+| range_switch_leak, printed only (nA) | at most 20 | **236** | **32** | **1632** | 10.9 | **3114** |
+| range_short_leak, printed only (nA) | at most 200 | **850** | **204** | **3043** | 83 | **4678** |
 | inplace_agreement (%) | at most 10 at tt | 6.6 | | | | |
 | model_agreement | at most 30 mV | model not built | | | | |
 
@@ -59,6 +61,13 @@ those rows are out of reach with this diode. At ss_cold the trim rule takes the 
 code, where the output still rises, and every arrangement that gives fs_cold 0.70 V has
 left ss_cold below 20 %. doc/failures.md gives the attempts, and signoff/pending, which
 CI prints, lists every open row.
+
+The two leakage rows hold every node of the multiplier at its level and read the worst
+off switch of the range bank. The native switch at N1 has only the stage level as negative
+gate drive, so it leaks most. At the low range an idle island of the bank floats to where
+its leakage balances, so bank_power, which measures what the idle bank takes from the
+carrier, is the row that gates. At the high range the shorts' leakage runs around their
+diodes, and vout_high includes it.
 
 The unit I_S of each diode moves 71 to 557 times from fs_cold to sf_hot
 (results/unit_spread.md), against a trim span of 2.3, which is why the hot corners run

@@ -222,3 +222,18 @@ hardly resolves; the gain stage then holds Y, and READY, high. At fs at 70 C two
 give no threshold, and nominal devices give 21 mV of hysteresis and a brown-out fall at
 0.418 V. Neither is mended: it needs a load for the pair that leaves headroom at a 0.45 V
 rail when the PMOS is slow and cold. Both are listed in signoff/pending.
+
+## Off leakage of the range bank's switches
+
+The switch_leak deck holds every multiplier node at its level for a 0.72 V output and
+reads each off switch of the bank. At the low range the worst is the native switch at N1,
+whose gate on R = 0 sits only one pump level below its source: 32 nA at ss_cold, 11 nA at
+fs_cold, 236 nA at tt and 1.6 to 3.1 uA at the hot corners. At the high range the worst is
+the native short of D1R, up to 204 nA at ss_cold and 4.7 uA at sf_hot. Against the plan's
+rule of 2 % of a group's current these miss everywhere but fs_cold. They are not mended
+and are printed as stretch rows. At the low range the deck counts currents that in
+operation only shift the DC level of an idle island of the bank, whose one path to ground
+is the LVT switch at GND (1.6 pA at ss_cold), and what the idle bank costs is bank_power,
+which holds at the cold corners. At the high range the short's leakage is a real path
+around its diode; it is part of the vout_high figures, which hold at tt and the cold
+corners.
