@@ -119,8 +119,8 @@ Review after the first landing
        diodes D3 to D6 never join.
      - serious
      - Range switches chosen for their gate drive at each stage level: natives at N1 to N3,
-       an LVT NMOS at GND and an LVT PMOS at VOUT, with their off leakage read at the hot
-       corners.
+       an LVT NMOS at GND and an LVT PMOS at VOUT, with their off leakage read at the five
+       corners by the switch_leak deck.
      - vout_high at every corner; every range diode joining at every corner in
        ``make spread`` (results/unit_spread.md); the high range started from 0 V at the
        cold corners in ``make crossings`` (results/crossings.md).
