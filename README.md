@@ -73,8 +73,9 @@ The unit I_S of each diode moves 71 to 557 times from fs_cold to sf_hot
 (results/unit_spread.md), against a trim span of 2.3, which is why the hot corners run
 far wider than their best width.
 
-Away from the five corners, `make crossings` (results/crossings.md) finds the detector
-without a fall on the brown-out at sf at 0 C and short of hysteresis at fs at 70 C. The high
+Away from the five corners but inside the specification's 0 to 70 C, `make crossings`
+(results/crossings.md) finds the detector without a fall on the brown-out at sf at 0 C and
+short of hysteresis at fs at 70 C. The high
 range starts from 0 V at every cold crossing. Both detector faults are listed in
 signoff/pending and described in doc/failures.md.
 
