@@ -28,7 +28,7 @@ XCS3 N3 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * low array
 * D1 clamp, unit 1 um
 XD1B GND GND A1 GND sky130_fd_pr__nfet_03v3_nvt w=11 l=0.9 nf=11 ad=1.45 as=2.03 pd=12.9 ps=18.06 ; base of 11 units, near the width of highest output at tt
-XD1G0 D1G0 D1G0 A1 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; groups of 2, 4 and 8 units reach 25 at code 7, the least that gives fs_cold 0.70 V with the detector's 60 nA as extra load
+XD1G0 D1G0 D1G0 A1 GND sky130_fd_pr__nfet_03v3_nvt w=2 l=0.9 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; groups of 2, 4 and 8 units reach 25 at code 7, which gives fs_cold 0.711 V beside the detector's 60 nA, where 23 gave 0.697 V
 XS1G0 D1G0 B0 GND GND sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; LVT at ground: 1 mV at the group's peak current at 0 C, off at zero gate
 XD1G1 D1G1 D1G1 A1 GND sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
 XS1G1 D1G1 B1 GND GND sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
@@ -129,7 +129,7 @@ XK5R D5R RN AR3 GND sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 nf=1 ad=1.16 as=1.16 p
 
 * D6 range transfer
 XD6R AR3 AR3 D6R GND sky130_fd_pr__nfet_03v3_nvt w=36.5 l=0.9 nf=5 ad=4.234 as=8.468 pd=30.36 ps=60.72
-XS6R D6R R N3 GND sky130_fd_pr__nfet_03v3_nvt w=43.12 l=0.9 nf=4 ad=6.253 as=9.38 pd=44.28 ps=66.43 ; L = 0.9 um, since L = 0.5 um leaks 0.6 uA when off at ss_cold
+XS6R D6R R N3 GND sky130_fd_pr__nfet_03v3_nvt w=43.12 l=0.9 nf=4 ad=6.253 as=9.38 pd=44.28 ps=66.43 ; L = 0.9 um, since at L = 0.5 um the 345 um switch leaked 0.6 uA when off at ss_cold
 XK6R D6R RN AR3 GND sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * D7 range clamp
@@ -139,7 +139,7 @@ XK7R D7R R AR4 VOUT sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=2.9 as=8.7 pd=2
 
 * D8 range transfer
 XD8R AR4 AR4 D8R GND sky130_fd_pr__nfet_03v3_nvt w=80 l=0.9 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-XS8R D8R RN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=5.8 as=11.6 pd=41.16 ps=82.32 ; L = 1 um: at 0.35 um it leaks 1 uA at fs_cold when off, and the idle bank rectifies through it
+XS8R D8R RN VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=50 l=1 nf=5 ad=5.8 as=11.6 pd=41.16 ps=82.32 ; L = 1 um: at 0.35 um the 400 um switch leaked 1 uA at fs_cold when off, and the idle bank rectified through it
 XK8R D8R R AR4 VOUT sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=3 ad=2.9 as=8.7 pd=20.58 ps=61.74
 
 * wire loads: MIM bottom plates at 2 % of each capacitor, routing estimates elsewhere
