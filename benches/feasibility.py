@@ -4,7 +4,6 @@
 import json
 import math
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import waveform  # noqa: E402
+from measure import settle, spice, waveform  # noqa: E402
 from measure.log import reporter  # noqa: E402
 
 CARRIER = 10e6
@@ -159,15 +158,10 @@ def deck(conditions, level, shares, stop_us, data_name):
 
 
 def run_ngspice(folder, name, text):
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset wr_singlescale\nset wr_vecnames\n")
-    (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    report = log.read_text().lower()
-    if result.returncode != 0 or "simulation interrupted" in report or "\nerror" in report:
-        fail(f"ngspice failed on {name}, see {log}")
+    try:
+        spice.run(folder, name, text)
+    except spice.SpiceError as error:
+        fail(str(error))
 
 
 # Settling
@@ -180,41 +174,11 @@ def window_end(t):
     return float(t[-1]) - PERIOD
 
 
-def window_means(t, y, windows=3):
-    """Means of y over the last consecutive windows of WINDOW_CYCLES whole carrier cycles."""
-    span = WINDOW_CYCLES * PERIOD
-    end = window_end(t)
-    if end - float(t[0]) < windows * span * (1 - 1e-9):
-        raise ValueError(f"record is shorter than {windows} windows of {WINDOW_CYCLES} cycles")
-    return [waveform.mean_over(t, y, end - (windows - k) * span, end - (windows - k - 1) * span)
-            for k in range(windows)]
-
-
-def still_to_come(means, floor=0.0):
-    """Change still to come after the last window, taking a first-order approach.
-
-    Steps that shrink by a ratio r add up to step r / (1 - r). A step that does not
-    shrink gives no bound, and steps of opposite sign are ripple of the last step's size.
-    A last step within floor is taken as numerical noise of a settled run.
-    """
-    first, last = means[-2] - means[-3], means[-1] - means[-2]
-    if abs(last) <= floor:
-        return abs(last)
-    if first == 0:
-        return math.inf
-    ratio = last / first
-    if ratio < 0:
-        return abs(last)
-    if ratio >= 1:
-        return math.inf
-    return abs(last) * ratio / (1 - ratio)
-
-
 def is_settled(current_means, power_means, load):
     """Both figures within SETTLE_SHARE of their size, now and for the rest of the approach."""
     for means, size in ((current_means, load), (power_means, abs(power_means[-1]))):
         allowed = SETTLE_SHARE * size
-        if abs(means[-1] - means[-2]) > allowed or still_to_come(means, NOISE_SHARE * allowed) > allowed:
+        if abs(means[-1] - means[-2]) > allowed or settle.remaining(means, NOISE_SHARE * allowed) > allowed:
             return False
     return True
 
@@ -230,8 +194,8 @@ def measure_level(conditions, level, shares, tag):
         t = table["time"]
         current = table["i(vhold)"]
         power = -table["v(rf)"] * table["i(vrf)"]
-        current_means = window_means(t, current)
-        power_means = window_means(t, power)
+        current_means = settle.trend(t, current, WINDOW_CYCLES * PERIOD, end=window_end(t))
+        power_means = settle.trend(t, power, WINDOW_CYCLES * PERIOD, end=window_end(t))
         if is_settled(current_means, power_means, conditions["iload"]):
             break
         if stop_us * 2 > LONGEST_STOP_US:

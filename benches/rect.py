@@ -185,14 +185,14 @@ def simulate(conditions, code):
         stop_us = FIRST_STOP_US if from_empty else LOADED_STOP_US
     table, peak, source_amplitude = on_target(conditions, code, stop_us)
     if conditions["limit"]:
-        return table, peak, None
+        return table, peak
 
     # Judge settling on the trend, extending a slow run once
     for extension in range(EXTENSIONS + 1):
         done, to_come = settle.settled(table["time"], table["v(vout)"], SETTLE_SPAN_US * 1e-6, SETTLE_MV * 1e-3)
         say(f"{stop_us:g} us: {to_come * 1e3:.2f} mV still to come on the trend")
         if done:
-            return table, peak, to_come
+            return table, peak
         if extension < EXTENSIONS:
             stop_us *= 2
             table = run_transient(conditions, code, source_amplitude, stop_us)
@@ -257,7 +257,7 @@ def main():
         return
 
     # Run the whole IP and report
-    table, peak, _ = simulate(conditions, code)
+    table, peak = simulate(conditions, code)
     report(conditions, code, table, peak, record)
     (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
 

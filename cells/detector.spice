@@ -35,10 +35,10 @@ XPD PL PL VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=7 l=2.5 nf=1 ad=2.03 as=2.03 p
 XPO OUT PL VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=7 l=2.5 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * bias
-* A poly resistor sets the tail, within a factor of 2.5 over the corners at the threshold. A
+* A poly resistor sets the tail, within a factor of 2 over the corners at a 0.6 V rail. A
 * zero-VGS native's current moves about 90 times from fs_cold to sf_hot, and the pair's balance
 * moves about 10 mV per decade of its current.
-XRB VOUT NB VOUT sky130_fd_pr__res_xhigh_po w=0.35 l=6600 ; 45 Mohm, about 3 nA at 0.6 V and 12 nA at 1.0 V, tt
+XRB VOUT NB VOUT sky130_fd_pr__res_xhigh_po w=0.35 l=6600 ; 45 Mohm, about 6 nA at 0.6 V and 14 nA at 1.0 V, tt
 XBD NB NB GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT TAIL NB GND GND sky130_fd_pr__nfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; tail twice the bias current
 XCB GND NB GND GND sky130_fd_pr__nfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate capacitance, holds the bias through rail steps

@@ -211,7 +211,7 @@ Review of the revised plan
        cold corners.
      - serious
      - Bias from a 45 Mohm poly resistor into an LVT mirror, which stays within a factor
-       of 2.5 over the corners, instead of natives, which move about 90 times.
+       of 2 over the corners, instead of natives, which move about 90 times.
      - idle_current; the brown-out fall in the detector deck.
    * - 25
      - CI CPU time once the layout lands.

@@ -98,10 +98,6 @@ def test_settling_of_the_output_current(means, settled):
     assert feasibility.is_settled(means, power, 1e-6) is settled
 
 
-def test_still_to_come_sums_a_shrinking_approach():
-    assert feasibility.still_to_come([0.0, 8.0, 12.0]) == pytest.approx(4.0)
-    assert feasibility.still_to_come([12.0, 4.0, 0.0]) == pytest.approx(4.0)
-    assert math.isinf(feasibility.still_to_come([0.0, 1.0, 2.0]))
 
 
 def diode_fields(line):

@@ -73,3 +73,16 @@ def test_settled_rejects_a_bad_tolerance():
     t, v = approach(60e-6)
     with pytest.raises(ValueError):
         settled(t, v, SPAN, 0.0)
+
+
+def test_remaining_takes_a_step_within_the_floor_as_settled():
+    assert remaining([1.0, 1.5, 1.5001], floor=0.001) == pytest.approx(0.0001)
+    assert remaining([1.0, 1.5, 1.75], floor=0.001) == pytest.approx(0.25)
+
+
+def test_trend_ends_where_it_is_told():
+    t = np.linspace(0, 4 * SPAN, 4001)
+    means = trend(t, 1e3 * t, SPAN, end=3 * SPAN)
+    assert means == pytest.approx([1e3 * SPAN * 0.5, 1e3 * SPAN * 1.5, 1e3 * SPAN * 2.5], rel=1e-3)
+    with pytest.raises(ValueError):
+        trend(t, t, SPAN, end=5 * SPAN)

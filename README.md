@@ -55,7 +55,8 @@ stopped because the output was still moving after 200 us.
 | model_agreement | at most 30 mV | model not built | | | | |
 
 The cold corners and tt hold every row but efficiency, which holds at fs_cold only. An
-ideal-capacitor ladder of the kit's native (results/feasibility.md) never reaches 0.70 V
+ideal-capacitor ladder of the kit's native (`make feasibility`, results/feasibility.md,
+kit devices with ideal capacitors) never reaches 0.70 V
 at 200 mV at ff_hot or sf_hot, and at tt its best efficiency at 0.70 V is 17.9 %, so
 those rows are out of reach with this diode. At ss_cold the trim rule takes the widest
 code, where the output still rises, and every arrangement that gives fs_cold 0.70 V has
@@ -69,14 +70,14 @@ its leakage balances, so bank_power, which measures what the idle bank takes fro
 carrier, is the row that gates. At the high range the shorts' leakage runs around their
 diodes, and vout_high includes it.
 
-The unit I_S of each diode moves 71 to 557 times from fs_cold to sf_hot
-(results/unit_spread.md), against a trim span of 2.3, which is why the hot corners run
+The unit I_S of each diode moves 71 to 557 times from fs_cold to sf_hot (`make spread`,
+results/unit_spread.md, schematic), against a trim span of 2.3, which is why the hot corners run
 far wider than their best width.
 
 Away from the five corners but inside the specification's 0 to 70 C, `make crossings`
 (results/crossings.md) finds the detector without a fall on the brown-out at sf at 0 C and
-short of hysteresis at fs at 70 C. The high
-range starts from 0 V at every cold crossing. Both detector faults are listed in
+short of hysteresis at fs at 70 C (schematic). The high range starts from 0 V at every
+cold crossing. Both detector faults are listed in
 signoff/pending and described in doc/failures.md.
 
 ## Ports
@@ -115,7 +116,7 @@ remake the records in results/, outside CI:
 | `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners, and the range bank joined at RANGE 1 |
 | `make crossings` | results/crossings.md | the shortest bench of each block at ss and fs at 70 C, sf at 0 C, the high range started from 0 V when cold, and idle when hot |
 
-`make sweep` takes about an hour on eight cores and the others a few minutes to half an hour.
+On eight cores `make sweep` takes about 20 minutes, `make feasibility` and `make crossings` about 6 minutes each, and `make spread` about 2.
 
 | Path | Content |
 |---|---|

@@ -67,9 +67,9 @@ while the rail is low, so the base groups alone face the 10 uA sink, and the ran
 switches at N1 and N2 are LVT NMOS whose gate drive at their stage level carries far less
 than 10 uA at the cold corners. The switches at N1 to N3 are now natives at L = 0.9 um,
 which keep their drive with the body effect at their stage level, the switch at GND is an
-LVT NMOS and the one at VOUT an LVT PMOS. rect at 300 mV and 10 uA now gives 0.92 V at
-ss_cold and 0.78 V at fs_cold with code 7 (schematic, from 0.6 V), and the high range
-starts from 0 V at the cold corners in `make crossings`. At the hot corners it still
+LVT NMOS and the one at VOUT an LVT PMOS. The sign-off run (rect on the schematic, from
+empty, code 7) now gives 0.923 V at ss_cold and 0.787 V at fs_cold at 300 mV and 10 uA,
+and the high range starts from 0 V at the cold corners in `make crossings`. At the hot corners it still
 fails; see below.
 
 ## Output limit at ss_cold in the high range
@@ -237,3 +237,14 @@ is the LVT switch at GND (1.6 pA at ss_cold), and what the idle bank costs is ba
 which holds at the cold corners. At the high range the short's leakage is a real path
 around its diode; it is part of the vout_high figures, which hold at tt and the cold
 corners.
+
+## Sweep points at ff_hot that do not settle
+
+In `make sweep` every run starts with the nodes at 0.6 V. At ff_hot the rail falls from
+there towards about 0.13 V so slowly that codes 0 and 1 at the low range and codes 1 to 3
+at the high range still moved by 2 to 24 mV, or had no bound on their trend, after the
+second 120 us window (rect on the schematic). rect fails such a run rather than report it,
+and results/sweep.md lists each one as unsettled and leaves it out of the choice of code.
+At ff_hot the recorded code is therefore the highest settled one (2 at the low range, 0 at
+the high range). The rows at ff_hot are out of reach at any code, so the choice moves no
+verdict; a start from a lower level at the hot corners would settle these runs.
