@@ -27,8 +27,9 @@ spread:
 	-signoff sim $(CONFIG) rect --corner $(CORNERS) --at characterise_only=1 --at code=7 --at vpk=0.3 --at iload=1e-5 --at hirange=1 -j $(JOBS) --out build/spread-high > build/spread-high.log 2>&1
 	python3 tools/unit_spread.py build/spread build/spread-high results/unit_spread.md "make spread"
 
-# Output and efficiency against the eight codes at the five corners in both ranges
-# Runs start warm at 0.6 V and settle on their trend. signoff sim exits non-zero for the
+# Output and efficiency against the eight codes at the five corners in both ranges, and the
+# model's code from rect's own runs at each range's load. Sweep runs start warm at 0.6 V and
+# settle on their trend. signoff sim exits non-zero for the
 # rows that a sweep leaves out; the table's generator lists a run that stopped unsettled
 # and fails on any other missing record instead.
 SWEEP_AT := --at code=0,1,2,3,4,5,6,7 --at start=0.6
@@ -36,6 +37,8 @@ sweep:
 	mkdir -p build results
 	-signoff sim $(CONFIG) rect --corner $(CORNERS) $(SWEEP_AT) $(FIRST) -j $(JOBS) --out build/sweep/low > build/sweep-low.log 2>&1
 	-signoff sim $(CONFIG) rect --corner $(CORNERS) $(SWEEP_AT) --at vpk=0.3 --at iload=1e-5 --at hirange=1 -j $(JOBS) --out build/sweep/high > build/sweep-high.log 2>&1
+	-signoff sim $(CONFIG) rect --corner $(CORNERS) $(FIRST) -j $(JOBS) --out build/sweep/model-low > build/sweep-model-low.log 2>&1
+	-signoff sim $(CONFIG) rect --corner $(CORNERS) --at vpk=0.3 --at iload=1e-5 --at hirange=1 -j $(JOBS) --out build/sweep/model-high > build/sweep-model-high.log 2>&1
 	python3 tools/sweep_table.py build/sweep results/sweep.md results/trim_codes.json "make sweep" "$$(grep '^XCP1 ' cells/multiplier.spice)" 0.6
 
 # The shortest bench of each block at the crossings of the specification's ranges

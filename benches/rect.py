@@ -11,20 +11,18 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import amplitude, decks, diode, inplace, settle, spice, trim, waveform  # noqa: E402
+from measure import amplitude, decks, inplace, settle, spice, trim, waveform  # noqa: E402
 from measure.log import reporter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["rf_coupling", "multiplier", "range_select", "limiter", "detector"]
-TRIM_RECORD = ROOT / "results/trim_codes.json"
 PERIOD = 1 / decks.CARRIER
 VOUT_EXPECTED = 0.72
 
-# The sweep covers the carrier's swing across a diode at the first condition, about
-# 0.3 V reverse and 0.1 V forward. The fit takes the forward region, where the crests do
-# their work. A native's drain-coupled channel makes the slope at the cold corners steeper
-# than phi_t, so the ideality factor is an effective one and may fall below 1.
-SWEEP = (-0.4, 0.15, 0.005)
+# The printed diode figures fit the forward region, where the crests do their work. A native's
+# drain-coupled channel makes the slope at the cold corners steeper than phi_t, so the
+# ideality factor is an effective one and may fall below 1. The model's own fit covers the
+# whole swing (measure/trim).
 FIT_LOW = 0.0
 FIT_HIGH = 0.12
 IDEALITY_RANGE = (0.6, 8.0)
@@ -82,17 +80,14 @@ def environment():
     return conditions
 
 
-def choose_code(conditions):
-    """A code sweep sets the code as a bench parameter; otherwise the recorded sweep's code."""
-    if os.environ.get("SIGNOFF_CODE"):
-        code = float(os.environ["SIGNOFF_CODE"])
-        if code != int(code) or not 0 <= code <= 7:
-            fail(f"code {os.environ['SIGNOFF_CODE']} is not a whole number from 0 to 7")
-        return int(code), "bench parameter"
-    try:
-        return trim.code_for(TRIM_RECORD, conditions["corner"], conditions["hirange"]), "recorded transistor sweep"
-    except ValueError as error:
-        fail(str(error))
+def bench_code():
+    """A code sweep sets the code as a bench parameter."""
+    if not os.environ.get("SIGNOFF_CODE"):
+        return None
+    code = float(os.environ["SIGNOFF_CODE"])
+    if code != int(code) or not 0 <= code <= 7:
+        fail(f"code {os.environ['SIGNOFF_CODE']} is not a whole number from 0 to 7")
+    return int(code)
 
 
 def ngspice(conditions, name, deck):
@@ -102,32 +97,17 @@ def ngspice(conditions, name, deck):
         fail(str(error))
 
 
+def trimmer(conditions):
+    return trim.Trim(conditions["dir"], conditions["setup"], conditions["temp"], conditions["hirange"],
+                     conditions["corner"], say)
+
+
 # Diodes in place
-def characterise(conditions, code):
-    netlist_text = Path(conditions["setup"]["netlist"]).read_text()
-    devices = decks.diode_devices(netlist_text, code, conditions["hirange"])
-    deck, inplace_columns, single_columns = decks.characterise(
-        conditions["setup"], code, conditions["hirange"], VOUT_EXPECTED, devices, SWEEP)
-    ngspice(conditions, "characterise", deck)
-    names = [c for n in inplace.DIODES for c in inplace_columns[n]] + list(single_columns.values())
-    table = waveform.read_table(conditions["dir"] / "characterise.txt", names)
-    drop = table[next(iter(table))]
-    chosen = (drop > FIT_LOW) & (drop < FIT_HIGH)
-
-    # Fit the forward region, in place and alone
-    fits, singles = {}, {}
-    for number in inplace.DIODES:
-        current = -sum(table[column] for column in inplace_columns[number])
-        alone = -table[single_columns[number]]
-        try:
-            fits[number] = diode.fit_diode(drop[chosen], current[chosen], conditions["temp"], IDEALITY_RANGE)
-            singles[number] = diode.fit_diode(drop[chosen], alone[chosen], conditions["temp"], IDEALITY_RANGE)
-        except ValueError as error:
-            fail(f"diode {number}: {error}")
-    return fits, singles
-
-
-def report_diodes(fits, singles):
+def report_diodes(conditions, table, level):
+    try:
+        fits, singles = trim.forward_fits(table, conditions["temp"], FIT_LOW, FIT_HIGH, IDEALITY_RANGE)
+    except ValueError as error:
+        fail(str(error))
     worst = 0.0
     for number in inplace.DIODES:
         (i_s, ideality), (i_s_alone, ideality_alone) = fits[number], singles[number]
@@ -136,7 +116,7 @@ def report_diodes(fits, singles):
         print(f"d{number}_is_na = {i_s * 1e9:.5g}")
         print(f"d{number}_n = {ideality:.4g}")
         say(f"diode {number}: I_S {i_s * 1e9:.4g} nA, n {ideality:.3f} in place; "
-            f"{i_s_alone * 1e9:.4g} nA, n {ideality_alone:.3f} alone")
+            f"{i_s_alone * 1e9:.4g} nA, n {ideality_alone:.3f} alone, at {level:.3f} V output levels")
     print(f"inplace_error_pct = {worst:.4g}")
     return {f"D{n}": {"is_a": fits[n][0], "n": fits[n][1], "is_alone_a": singles[n][0], "n_alone": singles[n][1]}
             for n in inplace.DIODES}
@@ -155,20 +135,21 @@ def source_for_pin(conditions, code):
     return conditions["vpk"] / gain
 
 
-def run_transient(conditions, code, source_amplitude, stop_us):
+def run_transient(conditions, code, source_amplitude, stop_us, start):
     deck = decks.transient(conditions["setup"], code, conditions["hirange"], conditions["iload"], source_amplitude,
-                           stop_us, conditions["start"])
+                           stop_us, start)
     ngspice(conditions, "transient", deck)
     columns = ["v(src)", "v(rfin)", "v(vout)", "v(ready)", "v(xdut.rf)"] + decks.bank_columns()
     return waveform.read_table(conditions["dir"] / "transient.txt", columns)
 
 
-def on_target(conditions, code, stop_us):
+def on_target(conditions, code, stop_us, start, source_amplitude=None):
     """Transient whose carrier fundamental at RFIN is within 1 % of the row's amplitude."""
-    source_amplitude = source_for_pin(conditions, code)
-    say(f"source amplitude {source_amplitude:.4f} V from the small-signal input gain")
+    if source_amplitude is None:
+        source_amplitude = source_for_pin(conditions, code)
+        say(f"source amplitude {source_amplitude:.4f} V from the small-signal input gain")
     for attempt in range(1, ATTEMPTS + 1):
-        table = run_transient(conditions, code, source_amplitude, stop_us)
+        table = run_transient(conditions, code, source_amplitude, stop_us, start)
         peak = waveform.fundamental(table["time"], table["v(rfin)"], PERIOD, AVERAGE_CYCLES)
         say(f"attempt {attempt}: fundamental at RFIN {peak * 1e3:.2f} mV for {conditions['vpk'] * 1e3:.1f} mV")
         if amplitude.within(peak, conditions["vpk"], 0.01):
@@ -177,29 +158,47 @@ def on_target(conditions, code, stop_us):
     fail(f"the fundamental at RFIN stayed outside 1 % of {conditions['vpk']} V after {ATTEMPTS} runs")
 
 
-def simulate(conditions, code):
-    if conditions["limit"]:
-        stop_us = LIMIT_STOP_US
-    else:
-        from_empty = conditions["first"] and conditions["start"] is None
-        stop_us = FIRST_STOP_US if from_empty else LOADED_STOP_US
-    table, peak, source_amplitude = on_target(conditions, code, stop_us)
-    if conditions["limit"]:
-        return table, peak
+def settled_run(conditions, code, stop_us, start, source_amplitude=None):
+    """A run on target, extended once while the output still moves on its trend.
 
-    # Judge settling on the trend, extending a slow run once
+    Returns (table, peak, settled, mV still to come, source amplitude).
+    """
+    table, peak, source_amplitude = on_target(conditions, code, stop_us, start, source_amplitude)
     for extension in range(EXTENSIONS + 1):
         done, to_come = settle.settled(table["time"], table["v(vout)"], SETTLE_SPAN_US * 1e-6, SETTLE_MV * 1e-3)
         say(f"{stop_us:g} us: {to_come * 1e3:.2f} mV still to come on the trend")
-        if done:
-            return table, peak
-        if extension < EXTENSIONS:
-            stop_us *= 2
-            table = run_transient(conditions, code, source_amplitude, stop_us)
-            peak = waveform.fundamental(table["time"], table["v(rfin)"], PERIOD, AVERAGE_CYCLES)
-            if not amplitude.within(peak, conditions["vpk"], 0.01):
-                fail(f"the fundamental at RFIN moved to {peak * 1e3:.2f} mV in the longer run")
-    fail(f"the output had not settled within {stop_us:g} us ({to_come * 1e3:.1f} mV still to come)")
+        if done or extension == EXTENSIONS:
+            return table, peak, done, to_come * 1e3, source_amplitude
+        stop_us *= 2
+        table = run_transient(conditions, code, source_amplitude, stop_us, start)
+        peak = waveform.fundamental(table["time"], table["v(rfin)"], PERIOD, AVERAGE_CYCLES)
+        if not amplitude.within(peak, conditions["vpk"], 0.01):
+            fail(f"the fundamental at RFIN moved to {peak * 1e3:.2f} mV in the longer run")
+
+
+def simulate(conditions, code, model_nodes):
+    """Start-up run and settled run; the same run unless a start from empty did not settle.
+
+    At the first condition a start from empty times READY. Where it has not settled after
+    its extension, the settled figures come from a second run started at the model's node
+    levels, and the start-up figures stay with the first.
+    """
+    if conditions["limit"]:
+        table, peak, _ = on_target(conditions, code, LIMIT_STOP_US, conditions["start"])
+        return table, table, peak
+    from_empty = conditions["first"] and conditions["start"] is None
+    stop_us = FIRST_STOP_US if from_empty else LOADED_STOP_US
+    table, peak, done, to_come, _ = settled_run(conditions, code, stop_us, conditions["start"])
+    if done:
+        return table, table, peak
+    if not from_empty or model_nodes is None:
+        fail(f"the output had not settled within {stop_us * 2 ** EXTENSIONS:g} us ({to_come:.1f} mV still to come)")
+    say(f"the start from empty had not settled ({to_come:.1f} mV still to come); the settled figures come "
+        "from a run started at the model's node levels")
+    warm, warm_peak, done, to_come, _ = settled_run(conditions, code, LOADED_STOP_US, decks.model_levels(model_nodes))
+    if not done:
+        fail(f"the run from the model's node levels had not settled either ({to_come:.1f} mV still to come)")
+    return table, warm, warm_peak
 
 
 def bank_power(table):
@@ -208,11 +207,10 @@ def bank_power(table):
     return waveform.average_power(table["time"], table["v(xdut.rf)"], current, PERIOD, AVERAGE_CYCLES)
 
 
-def report(conditions, code, table, peak, record):
-    t, vout = table["time"], table["v(vout)"]
-    timing = waveform.ready_timing(t, vout, table["v(ready)"])
+def report(conditions, code, startup, table, peak, record):
+    t, vout = startup["time"], startup["v(vout)"]
+    timing = waveform.ready_timing(t, vout, startup["v(ready)"])
     print(f"vin_pk = {peak:.5g}")
-    print(f"code = {code}")
     print(f"vout_max = {float(np.max(vout)):.5g}")
     print(f"ready = {timing['ready']}")
     print(f"false_ready = {timing['false_ready']}")
@@ -225,9 +223,10 @@ def report(conditions, code, table, peak, record):
     else:
         say("READY is not asserted at the end of the run")
     if conditions["limit"]:
-        return
+        return None
 
     # Settled output and power
+    t, vout = table["time"], table["v(vout)"]
     stop = float(t[-1])
     level = waveform.mean_over(t, vout, stop - AVERAGE_CYCLES * PERIOD, stop)
     current = (table["v(src)"] - table["v(rfin)"]) / decks.SOURCE_OHMS
@@ -239,26 +238,66 @@ def report(conditions, code, table, peak, record):
     print(f"input_power_uw = {input_power * 1e6:.5g}")
     print(f"bank_power_uw = {bank * 1e6:.4g}")
     record.update(vout=level, efficiency=efficiency, input_power=input_power, bank_power=bank)
+    return level
 
 
 def main():
     conditions = environment()
-    code, source = choose_code(conditions)
+    fixed = bench_code()
     say(f"{conditions['corner']}: vpk {conditions['vpk']} V, iload {conditions['iload']} A, "
-        f"range {conditions['hirange']}, code {code} from the {source}; figures from the schematic")
-    record = {"corner": conditions["corner"], "code": code, "hirange": conditions["hirange"], "origin": "schematic"}
+        f"range {conditions['hirange']}")
+    record = {"corner": conditions["corner"], "hirange": conditions["hirange"]}
 
-    # Characterise the diodes at the first condition only, where the model will use them
-    if conditions["first"] or conditions["characterise_only"]:
-        fits, singles = characterise(conditions, code)
-        record.update(vout_level=VOUT_EXPECTED, diodes=report_diodes(fits, singles))
+    # Unit figures alone, at the usual output level
     if conditions["characterise_only"]:
+        code = 7 if fixed is None else fixed
+        try:
+            table = trimmer(conditions).characterise(code, VOUT_EXPECTED)
+        except trim.TrimError as error:
+            fail(str(error))
+        record.update(code=code, vout_level=VOUT_EXPECTED, origin="schematic",
+                      diodes=report_diodes(conditions, table, VOUT_EXPECTED))
         (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
         return
 
-    # Run the whole IP and report
-    table, peak = simulate(conditions, code)
-    report(conditions, code, table, peak, record)
+    # Code from the model's rule at the range's load, unless a sweep sets it
+    rule_vpk, rule_iload = trim.RULE[conditions["hirange"]]
+    result = None
+    if fixed is not None:
+        code = fixed
+        say(f"code {code} set as a bench parameter; the model's rule is not run")
+        print(f"code = {code}")
+        record["code"] = code
+    else:
+        try:
+            chosen = trimmer(conditions).choose()
+        except trim.TrimError as error:
+            fail(f"trim: {error}")
+        code = chosen["code"]
+        result = chosen["vout"][code]
+        say(f"model: code {code} has the highest output, {result['vout']:.4f} V at {rule_vpk * 1e3:g} mV and "
+            f"{rule_iload * 1e6:g} uA")
+        print(f"code = {code}")
+        print(f"model_code = {code}")
+        print(f"vout_model = {result['vout']:.5g}")
+        record.update(code=code, model_code=code, vout_model=result["vout"], level=chosen["level"],
+                      model_outputs={c: chosen["vout"][c]["vout"] for c in trim.CODES})
+
+        # In-place figures of the chosen code at the first condition
+        if conditions["first"]:
+            record["diodes"] = report_diodes(conditions, chosen["tables"][code], chosen["level"])
+
+    # Whole IP on the schematic
+    say("figures below are from the schematic")
+    record["origin"] = "schematic"
+    startup, table, peak = simulate(conditions, code, result["nodes"] if result else None)
+    vout = report(conditions, code, startup, table, peak, record)
+    at_rule = conditions["vpk"] == rule_vpk and conditions["iload"] == rule_iload
+    if vout is not None and at_rule and result is not None:
+        error = abs(result["vout"] - vout)
+        print(f"model_error = {error * 1e3:.4g}")
+        say(f"model {result['vout']:.4f} V against schematic {vout:.4f} V")
+        record["model_error_mv"] = error * 1e3
     (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
 
 

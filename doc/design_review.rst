@@ -35,7 +35,9 @@ Review of the first plan
      - Arrays scaled per diode by body factor; stage nodes N1 to N3 are ports so that each
        diode is characterised in place at its own source level.
      - rect's in-place characterisation at every run with a load; ``make spread``
-       (results/unit_spread.md); tests/test_inplace.py.
+       (results/unit_spread.md); tests/test_inplace.py; the model takes I_S and n per
+       diode from it, and model_agreement compares the model with the schematic at every
+       corner.
    * - 3
      - Efficiency at the code of highest output: pump droop balances diode gain near
        I_L/I_S = 0.5, where the sine law leaves about 18 % after losses.
@@ -80,7 +82,8 @@ Review of the first plan
      - A signed model or code error passes a lone maximum when negative.
      - minor
      - Both figures are magnitudes.
-     - model_agreement and the code_choice rows, with the model (listed).
+     - model_agreement (rect's model_error) and the code_choice rows (code_sweep's
+       code_error), both printed as magnitudes.
    * - 10
      - Efficiency figures of the plan at the output maximum were wrong.
      - minor
@@ -254,3 +257,49 @@ Second review of the plan
        t_ready is the start of the final assertion.
      - startup_clean (200 mV) and startup_clean_1v (1 V) at every corner; recorded
        start-ups in tests/cases.
+
+Model checks
+------------
+
+The review's findings on the model (rows 2 and 9 above) are covered by these tests and
+rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - What it covers
+     - Where
+   * - Known answers of the sine law
+     - Eight equal diodes on 10 nF capacitors give the closed form
+       8 n phi_t (ln I0(V_P / n phi_t) - ln(1 + I_L / I_S)) within 1 mV, at four
+       diode sets and both ranges.
+     - tests/model/pico_doubler_model_tb.sv (Icarus), run by tests/test_model.py
+   * - READY's hysteresis
+     - On a slow carrier ramp up and down, READY rises once at its rise and falls once at
+       its fall, and is never high below the fall or low above the rise.
+     - the same testbench
+   * - Start from empty
+     - The output starts at 0 V, READY asserts only above the fall, and the settled level
+       equals that of a start from above within 1 mV.
+     - the same testbench
+   * - Unknown outputs and bad parameters
+     - Any unknown READY or non-numeric VOUT out of reset fails; a garbled or incomplete
+       parameter file, or a code with no diodes, stops the model.
+     - the same testbench; tests/test_model.py
+   * - Diode fit over the swing
+     - An exponential diode is recovered exactly; a diode with growing reverse current
+       gets a larger n; a swing outside the sweep and a diode that does not rectify are
+       refused.
+     - tests/test_model.py
+   * - Model against the schematic
+     - model_error at the first condition at the five corners, hot corners included.
+     - model_agreement (rect)
+   * - Model's code against the transistor optimum
+     - Transistor outputs at the model's code and its neighbours.
+     - code_choice_low and code_choice_high (code_sweep, stretch); ``make sweep``
+   * - A circuit slip that moves the model
+     - The third pump capacitor drawn at 0.2 pF: the model reads it and its output moves,
+       and the transistors lose the first condition's output.
+     - tests/faults/pump_capacitor_size.patch, failing vout_low_held

@@ -63,13 +63,31 @@ def start_levels(vout):
     return levels
 
 
+def model_levels(nodes):
+    """Warm-start levels from the model's ladder nodes 1 to 8 (a1, n1, ..., a4, vout)."""
+    levels = {}
+    for index, level in nodes.items():
+        stage = (index + 1) // 2
+        if index == 2 * inplace.STAGES:
+            levels["vout"] = level
+        elif index % 2:
+            levels[f"xdut.xmult.a{stage}"] = level
+            levels[f"xdut.xmult.ar{stage}"] = level
+        else:
+            levels[f"xdut.n{stage}"] = level
+    if len(levels) != 3 * inplace.STAGES:
+        raise ValueError(f"model nodes {sorted(nodes)} are not the ladder's 1 to {2 * inplace.STAGES}")
+    return levels
+
+
 def transient(setup, code, hirange, iload, source_amplitude, stop_us, start=None):
-    """Whole IP from empty capacitors, or from a warm start at output level start."""
+    """Whole IP from empty capacitors, or from a warm start: an output level, or levels by node."""
     deck = [prelude(setup, "whole IP transient")]
     deck += whole_ip(code, hirange, iload)
     deck.append(f"VSRC SRC 0 DC 0 SIN(0 {source_amplitude:.6g} {CARRIER:g})")
     if start is not None:
-        deck.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in start_levels(start).items()))
+        levels = start if isinstance(start, dict) else start_levels(start)
+        deck.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in levels.items()))
     bank = " ".join(f"@c.xdut.xmult.{name}.c1[i]" for name in RANGE_CAPACITORS)
     deck += [
         ".options method=gear",
@@ -108,6 +126,11 @@ def ladder_nets(copy, node):
     if node.startswith("a"):
         return [f"xm{copy}.{node}", f"xm{copy}.ar{node[1:]}"]
     return [f"d{copy}{node}"]
+
+
+def follows(net, hirange):
+    """Whether a net moves with its ladder node: a range pump node does so only at the high range."""
+    return hirange or ".ar" not in net
 
 
 def diode_devices(netlist_text, code, hirange):
@@ -152,8 +175,9 @@ def characterise(setup, code, hirange, vout, devices, sweep):
 
     Every ladder node of a multiplier copy is forced so that only its diode is biased,
     with the diode's source at its operating level, and the diode's current is read at
-    its cathode. The range bank's pump nodes follow the low pump nodes, so a joined range
-    diode adds to its low diode as it does in operation.
+    its cathode. At the high range the range bank's pump nodes follow the low pump nodes,
+    so a joined range diode adds to its low diode as it does in operation. At the low
+    range they are held still at their levels, so the idle bank stays out of the reading.
     Returns (deck, {diode: in-place columns}, {diode: single-device column}).
     """
     low, high, step = sweep
@@ -171,9 +195,10 @@ def characterise(setup, code, hirange, vout, devices, sweep):
         for node, (level, slope) in nodes.items():
             for index, net in enumerate(ladder_nets(number, node)):
                 name = f"{number}{node}{index}"
-                lines.append(f"EF{name} F{name} 0 VALUE={{{level:.4f} + {slope} * V(SWEEP)}}")
+                moving = slope if follows(net, hirange) else 0
+                lines.append(f"EF{name} F{name} 0 VALUE={{{level:.4f} + {moving} * V(SWEEP)}}")
                 lines.append(f"VM{name} F{name} {net} 0")
-                if node == cathode:
+                if node == cathode and follows(net, hirange):
                     inplace_columns.setdefault(number, []).append(f"i(vm{name})")
 
         # Same devices alone, body on ground
@@ -197,3 +222,106 @@ def characterise(setup, code, hirange, vout, devices, sweep):
         ".end",
     ]
     return "\n".join(lines) + "\n", inplace_columns, single_columns
+
+
+def stray(setup, codes, hirange, vout):
+    """Small-signal capacitances of the ladder nodes at the carrier, one multiplier a code.
+
+    Every node sits at its level for output vout. Three AC runs drive in turn the pump
+    nodes, the stage nodes with the output, and the RF rail, with every other node held,
+    and echo each node's capacitance from the imaginary part of its source's current. At
+    the high range a pump node and its range twin are driven together.
+    """
+    lines = [prelude(setup, "ladder capacitance at the carrier")]
+    lines.append(f"VSEL SEL 0 {vout}")
+    for copy, code in enumerate(codes):
+        lines.append(f"XSEL{copy} {pins(code, hirange, 'SEL')} SEL 0 B0{copy} B1{copy} B2{copy} BN0{copy} BN1{copy} "
+                     f"BN2{copy} R{copy} RN{copy} range_select")
+        lines.append(f"XM{copy} RF{copy} O{copy} 0 N1{copy} N2{copy} N3{copy} B0{copy} B1{copy} B2{copy} BN0{copy} "
+                     f"BN1{copy} BN2{copy} R{copy} RN{copy} multiplier")
+        lines.append(f"XLIM{copy} O{copy} 0 limiter")
+        lines.append(f"XDET{copy} O{copy} 0 READY{copy} detector")
+        lines.append(f"XLOAD{copy} READY{copy} 0 0 O{copy} O{copy} READY_B{copy} sky130_fd_sc_hd__inv_1")
+        lines.append(f"CW_READY_B{copy} READY_B{copy} 0 2f")
+        lines.append(f"XCOUT{copy} O{copy} 0 sky130_fd_pr__cap_mim_m3_1 w={OUTPUT_SIDE_UM} l={OUTPUT_SIDE_UM}")
+        lines.append(f"VRF{copy} RF{copy} 0 DC 0 AC 0")
+        for k in range(1, inplace.STAGES + 1):
+            level = (2 * k - 1) * vout / (2 * inplace.STAGES)
+            lines.append(f"VA{k}C{copy} xm{copy}.a{k} 0 DC {level:.4f} AC 1")
+            lines.append(f"VR{k}C{copy} xm{copy}.ar{k} 0 DC {level:.4f} AC {1 if hirange else 0}")
+            node = f"N{k}{copy}" if k < inplace.STAGES else f"O{copy}"
+            lines.append(f"VN{k}C{copy} {node} 0 DC {k * vout / inplace.STAGES:.4f} AC 0")
+
+    def echo(prefix, name, sources):
+        current = " + ".join(f"i({source})" for source in sources)
+        return [f"let {name} = -imag({current}) / (2 * pi * {CARRIER:g})", f"echo {prefix} $&{name}"]
+
+    control = [".control", f"ac lin 1 {CARRIER:g} {CARRIER:g}"]
+    for copy in range(len(codes)):
+        for k in range(1, inplace.STAGES + 1):
+            sources = [f"va{k}c{copy}"] + ([f"vr{k}c{copy}"] if hirange else [])
+            control += echo(f"node_{copy}_a{k}", f"a{k}c{copy}", sources)
+    control += [f"alter @va{k}c{copy}[acmag] = 0" for copy in range(len(codes)) for k in range(1, inplace.STAGES + 1)]
+    control += [f"alter @vr{k}c{copy}[acmag] = 0" for copy in range(len(codes)) for k in range(1, inplace.STAGES + 1)]
+    control += [f"alter @vn{k}c{copy}[acmag] = 1" for copy in range(len(codes)) for k in range(1, inplace.STAGES + 1)]
+    control.append(f"ac lin 1 {CARRIER:g} {CARRIER:g}")
+    for copy in range(len(codes)):
+        for k in range(1, inplace.STAGES + 1):
+            control += echo(f"node_{copy}_n{k}", f"n{k}c{copy}", [f"vn{k}c{copy}"])
+    control += [f"alter @vn{k}c{copy}[acmag] = 0" for copy in range(len(codes)) for k in range(1, inplace.STAGES + 1)]
+    control += [f"alter @vrf{copy}[acmag] = 1" for copy in range(len(codes))]
+    control.append(f"ac lin 1 {CARRIER:g} {CARRIER:g}")
+    for copy in range(len(codes)):
+        for k in range(1, inplace.STAGES + 1):
+            sources = [f"va{k}c{copy}"] + ([f"vr{k}c{copy}"] if hirange else [])
+            control += [f"let p{k}c{copy} = imag({' + '.join(f'i({s})' for s in sources)}) / (2 * pi * {CARRIER:g})",
+                        f"echo pump_{copy}_{k} $&p{k}c{copy}"]
+    control += [".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def detector_thresholds(setup, vout_high=0.72, vout_low=0.40, ramp_us=1500):
+    """READY's rise and fall on a slow ramp of the rail, nominal devices, as the detector deck ramps."""
+    lines = [prelude(setup, "detector thresholds on a slow ramp")]
+    lines += [
+        f"VRAMP RAMP 0 PWL(0 0 100u {vout_low} {100 + ramp_us}u {vout_high} {150 + ramp_us}u {vout_high} "
+        f"{150 + 2 * ramp_us}u {vout_low})",
+        "RSRC RAMP VOUT 1k",
+        f"XCOUT VOUT 0 sky130_fd_pr__cap_mim_m3_1 w={OUTPUT_SIDE_UM} l={OUTPUT_SIDE_UM}",
+        "XDET VOUT 0 READY detector",
+        "XLOAD READY 0 0 VOUT VOUT READY_B sky130_fd_sc_hd__inv_1",
+        "CW_READY_B READY_B 0 2f",
+        ".control",
+        "save v(vout) v(ready)",
+        f"tran 20n {150 + 2 * ramp_us}u 0 250n",
+        "let rise_value = -1",
+        "let fall_value = -1",
+        "meas tran rise_value find v(vout) when v(ready)=v(vout)*0.5 rise=1 td=110u",
+        f"meas tran fall_value find v(vout) when v(ready)=v(vout)*0.5 fall=1 td={100 + ramp_us}u",
+        "echo rise_value $&rise_value",
+        "echo fall_value $&fall_value",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def idle_table(setup, code, hirange, top=1.9, step=0.05):
+    """Current that the rail's own loads draw from a forced output, swept up from 0 V."""
+    lines = [prelude(setup, "rail current of limiter, detector and range select")]
+    lines += [
+        "VRAIL VOUT 0 0",
+        "XLIM VOUT 0 limiter",
+        "XDET VOUT 0 READY detector",
+        "XLOAD READY 0 0 VOUT VOUT READY_B sky130_fd_sc_hd__inv_1",
+        "CW_READY_B READY_B 0 2f",
+        f"XSEL {pins(code, hirange, 'VOUT')} VOUT 0 B0 B1 B2 BN0 BN1 BN2 R RN range_select",
+        f".dc VRAIL 0 {top} {step}",
+        ".control",
+        "run",
+        "let rail_current = -i(vrail)",
+        "wrdata idle.txt rail_current",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"

@@ -1,26 +1,251 @@
-"""Trim codes recorded by the transistor sweep"""
+"""Production trim rule: the code of highest model output at the range's load"""
 
-import json
+import re
 from pathlib import Path
 
-RANGES = {0: "low", 1: "high"}
+from measure import decks, diode, inplace, model, spice, waveform
+
+CODES = range(8)
+RULE = {0: (0.2, 1e-6), 1: (0.3, 10e-6)}
+OUTPUT_CAPACITANCE_NAME = "node_{copy}_n4"
+
+# The ladder is characterised at the output level that the model then finds. The native's
+# reverse current grows as the stage levels fall, and the range switches take their drive from
+# the rail, so at the hot corners the output found rises with the level and a high level can
+# hold itself up where a start from empty never reaches it. The level is therefore searched
+# from below with the narrowest and widest codes, by the secant method for a fixed count of
+# rounds, and every code is then fitted at the level found. Fits follow the model's own
+# operating points, damped after the first round, since the native's transfer diodes move their
+# mean drop by tens of millivolts between rounds. That leaves the search's outputs some 20 mV of
+# scatter, so a search that has not met its tolerance keeps its closest level.
+START_LEVEL = {0: 0.3, 1: 0.3}
+SEARCH_CODES = (0, 7)
+LEVEL_ROUNDS = 8
+LEVEL_TOLERANCE = 0.01
+LEVEL_SHARE = 0.02
+LOWEST_LEVEL = 0.05
+SEARCH_FIT_ROUNDS = 2
+FIT_ROUNDS = 3
+DAMPING = 0.5
+MODEL_CYCLES = 3000
+STEP = 0.005
 
 
-def code_for(path, corner, hirange):
-    """Highest-output code of the recorded sweep at a corner and range."""
-    path = Path(path)
-    try:
-        record = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise ValueError(f"{path}: no trim record; run make sweep") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not a trim record ({error})") from None
-    if hirange not in RANGES:
-        raise ValueError(f"range {hirange} is neither 0 nor 1")
-    codes = record.get("codes", {}).get(RANGES[hirange], {})
-    if corner not in codes:
-        raise ValueError(f"{path}: no {RANGES[hirange]}-range code for corner '{corner}'")
-    code = codes[corner]
-    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= 7:
-        raise ValueError(f"{path}: code {code!r} at {corner} is not a whole number from 0 to 7")
-    return code
+class TrimError(RuntimeError):
+    pass
+
+
+def sweep_for(vpk):
+    """Forward drop of the characterisation: the carrier's whole swing with margin."""
+    return (round(-(2 * vpk + 0.1), 3), round(vpk + 0.1, 3), STEP)
+
+
+def echoed_table(text, pattern):
+    values = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and re.fullmatch(pattern, fields[0]):
+            try:
+                values[fields[0]] = float(fields[1])
+            except ValueError:
+                raise TrimError(f"{fields[0]} is '{fields[1]}', not a number") from None
+    return values
+
+
+class Trim:
+    """Block runs, fits and model runs of one range at one corner, in one folder."""
+
+    def __init__(self, folder, setup, temp_c, hirange, corner, say):
+        self.folder = Path(folder)
+        self.setup = setup
+        self.temp_c = temp_c
+        self.hirange = hirange
+        self.corner = corner
+        self.say = say
+        self.vpk, self.iload = RULE[hirange]
+        self.netlist_text = Path(setup["netlist"]).read_text()
+
+    def ngspice(self, name, deck):
+        try:
+            return spice.run(self.folder, name, deck)
+        except spice.SpiceError as error:
+            raise TrimError(str(error)) from None
+
+    # Detector and rail loads
+    def detector(self):
+        text = self.ngspice("detector_thresholds", decks.detector_thresholds(self.setup))
+        values = echoed_table(text, r"(rise|fall)_value")
+        rise, fall = values.get("rise_value", -1.0), values.get("fall_value", -1.0)
+        if not (0 < fall < rise):
+            raise TrimError(f"detector thresholds not found (rise {rise}, fall {fall})")
+        return rise, fall
+
+    def idle(self, code):
+        self.ngspice("idle_table", decks.idle_table(self.setup, code, self.hirange))
+        table = waveform.read_table(self.folder / "idle.txt", ["rail_current"])
+        return list(zip(table[next(iter(table))].tolist(), table["rail_current"].tolist()))
+
+    # Ladder capacitances at the carrier
+    def capacitances(self, level):
+        text = self.ngspice("capacitance", decks.stray(self.setup, list(CODES), self.hirange, level))
+        values = echoed_table(text, r"(node|pump)_\d_\w+")
+        result = {}
+        for code in CODES:
+            try:
+                pumps = [(values[f"pump_{code}_{k}"], values[f"node_{code}_a{k}"] - values[f"pump_{code}_{k}"])
+                         for k in range(1, inplace.STAGES + 1)]
+                stores = [values[f"node_{code}_n{k}"] for k in range(1, inplace.STAGES)]
+                output = values[OUTPUT_CAPACITANCE_NAME.format(copy=code)]
+            except KeyError as error:
+                raise TrimError(f"the capacitance run printed no {error.args[0]}") from None
+            if not all(p > 0 and s > -0.01 * p for p, s in pumps) or min(stores + [output]) <= 0:
+                raise TrimError(f"code {code}: capacitances {pumps}, {stores}, {output} are not physical")
+            result[code] = {"pump": [(p, max(s, 0.0)) for p, s in pumps], "store": stores, "output": output}
+        return result
+
+    # Diodes in place
+    def characterise(self, code, level):
+        devices = decks.diode_devices(self.netlist_text, code, self.hirange)
+        deck, inplace_columns, single_columns = decks.characterise(
+            self.setup, code, self.hirange, level, devices, sweep_for(self.vpk))
+        name = f"characterise_code{code}"
+        self.ngspice(name, deck.replace("characterise.txt", f"{name}.txt"))
+        names = [c for n in inplace.DIODES for c in inplace_columns[n]] + list(single_columns.values())
+        table = waveform.read_table(self.folder / f"{name}.txt", names)
+        drop = table[next(iter(table))]
+        return {
+            "drop": drop,
+            "inplace": {n: -sum(table[c] for c in inplace_columns[n]) for n in inplace.DIODES},
+            "alone": {n: -table[single_columns[n]] for n in inplace.DIODES},
+        }
+
+    # The rule
+    def choose(self):
+        binary = self.compile()
+        rise, fall = self.detector()
+        idle = self.idle(7)
+
+        # Level from below with the end codes
+        level, tried = START_LEVEL[self.hirange], []
+        for level_round in range(1, LEVEL_ROUNDS + 1):
+            tables = {code: self.characterise(code, level) for code in SEARCH_CODES}
+            state = self.start_fits(tables, self.capacitances(level), level)
+            results, _, _ = self.fit_and_run(binary, state, rise, fall, idle, SEARCH_FIT_ROUNDS)
+            found = max(result["vout"] for result in results.values())
+            self.say(f"trim: range {self.hirange}, model output {found:.4f} V with the ladder characterised at "
+                     f"{level:.4f} V")
+            if abs(found - level) <= max(LEVEL_SHARE * found, LEVEL_TOLERANCE):
+                break
+            tried.append((level, found - level))
+            if level_round == LEVEL_ROUNDS:
+                level = min(tried, key=lambda pair: abs(pair[1]))[0]
+                self.say(f"trim: no level within tolerance after {LEVEL_ROUNDS} levels; the closest, {level:.4f} V, "
+                         "is kept")
+                break
+            level = self.next_level(tried, found)
+
+        # Every code at that level
+        tables = {code: self.characterise(code, level) for code in CODES}
+        capacitance = self.capacitances(level)
+        state = self.start_fits(tables, capacitance, level)
+        results, fits, path = self.fit_and_run(binary, state, rise, fall, idle, FIT_ROUNDS)
+        best = max(CODES, key=lambda code: results[code]["vout"])
+        outputs = " ".join(f"{results[c]['vout']:.4f}" for c in CODES)
+        self.say(f"trim: model output {outputs} V at codes 0 to 7, ladder characterised at {level:.4f} V")
+        if abs(results[best]["vout"] - level) > max(LEVEL_SHARE * results[best]["vout"], LEVEL_TOLERANCE):
+            self.say(f"trim: code {best} gives {results[best]['vout']:.4f} V, away from the characterisation level")
+        unsettled = [code for code in CODES if not results[code]["settled"]]
+        if unsettled:
+            raise TrimError(f"the model had not settled after {MODEL_CYCLES} cycles at codes {unsettled}")
+        return {"code": best, "vout": results, "fits": fits, "parameters": path, "level": level,
+                "tables": tables, "capacitance": capacitance, "rise": rise, "fall": fall, "binary": binary}
+
+    @staticmethod
+    def next_level(tried, found):
+        """Secant step on the model's output less the level; a plain step from the first level."""
+        if len(tried) >= 2:
+            (older, older_gap), (newer, newer_gap) = tried[-2], tried[-1]
+            if newer_gap != older_gap:
+                step = newer - newer_gap * (newer - older) / (newer_gap - older_gap)
+                if LOWEST_LEVEL <= step <= 2.0:
+                    return step
+        return max(found, LOWEST_LEVEL)
+
+    def compile(self):
+        try:
+            return model.compile_model(self.folder)
+        except model.ModelError as error:
+            raise TrimError(str(error)) from None
+
+    def start_fits(self, tables, capacitance, level):
+        """Operating points of a ladder at level before the model has run: equal reverse drops."""
+        points = {}
+        for code in tables:
+            pumps = capacitance[code]["pump"]
+            points[code] = [(-level / 8, self.vpk * pumps[(d - 1) // 2][0] / sum(pumps[(d - 1) // 2]))
+                            for d in inplace.DIODES]
+        return {"tables": tables, "capacitance": capacitance, "points": points, "starts": dict.fromkeys(tables, level),
+                "rounds": 0}
+
+    def fit_and_run(self, binary, state, rise, fall, idle, rounds):
+        """Fit every code's diodes at their operating points, run the model, and move the points."""
+        tables, points, starts = state["tables"], state["points"], state["starts"]
+        results = {}
+        for _ in range(rounds):
+            state["rounds"] += 1
+            fits = {}
+            for code in tables:
+                try:
+                    fits[code] = [model.fit_swing(tables[code]["drop"], tables[code]["inplace"][d], self.temp_c,
+                                                  *points[code][d - 1], fallback=self.forward_ideality(tables[code], d))
+                                  for d in inplace.DIODES]
+                except ValueError as error:
+                    raise TrimError(f"code {code}: {error}") from None
+            path = self.folder / "model_parameters.txt"
+            path.write_text(self.parameter_text(fits, state["capacitance"], rise, fall, idle))
+            for code in tables:
+                try:
+                    results[code] = model.run(binary, path, self.vpk, self.iload, code, self.hirange, starts[code],
+                                              MODEL_CYCLES)
+                except model.ModelError as error:
+                    raise TrimError(f"code {code}: {error}") from None
+                starts[code] = results[code]["vout"]
+                found = [results[code]["diodes"][d] for d in inplace.DIODES]
+                weight = 1.0 if state["rounds"] == 1 else DAMPING
+                points[code] = [tuple(weight * f + (1 - weight) * p for f, p in zip(new, old))
+                                for new, old in zip(found, points[code])]
+        return results, fits, path
+
+    def forward_ideality(self, table, number):
+        """n of the forward region from 0 to 0.12 V, or None where it cannot be fitted."""
+        drop = table["drop"]
+        chosen = (drop > 0) & (drop < 0.12)
+        try:
+            return diode.fit_diode(drop[chosen], table["inplace"][number][chosen], self.temp_c, (0.6, 8.0))[1]
+        except ValueError:
+            return None
+
+    def parameter_text(self, fits, capacitance, rise, fall, idle):
+        # The model has one pump and store set a range; the codes' small differences in junction
+        # capacitance are averaged.
+        count = len(CODES)
+        pumps = [tuple(sum(capacitance[c]["pump"][k][i] for c in CODES) / count for i in range(2))
+                 for k in range(inplace.STAGES)]
+        stores = [sum(capacitance[c]["store"][k] for c in CODES) / count for k in range(inplace.STAGES - 1)]
+        output = sum(capacitance[c]["output"] for c in CODES) / count
+        return model.parameter_text({
+            "name": self.corner, "temp": self.temp_c, "rise": rise, "fall": fall, "output": output,
+            "store": stores, "pump": {self.hirange: pumps},
+            "diodes": {(self.hirange, code): fits[code] for code in fits}, "idle": idle,
+        })
+
+
+def forward_fits(table, temp_c, low, high, ideality_range):
+    """Forward-region fits of one code's diodes, in place and alone."""
+    drop = table["drop"]
+    chosen = (drop > low) & (drop < high)
+    fits, singles = {}, {}
+    for number in inplace.DIODES:
+        fits[number] = diode.fit_diode(drop[chosen], table["inplace"][number][chosen], temp_c, ideality_range)
+        singles[number] = diode.fit_diode(drop[chosen], table["alone"][number][chosen], temp_c, ideality_range)
+    return fits, singles

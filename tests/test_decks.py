@@ -82,3 +82,41 @@ def test_characterise_meters_each_cathode_and_each_single_device():
     assert "XALONE1R SA1 SA1 SK1 0 " in deck
     assert "EFSK1 " not in deck and "ESK1 FSK1 0 VALUE={0.0000 + -1 * V(SWEEP)}" in deck
     assert ".dc VSWEEP -0.4 0.15 0.005" in deck
+
+
+def test_characterise_holds_the_range_pump_nodes_still_at_the_low_range():
+    setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
+    devices = decks.diode_devices(NETLIST, 7, 0)
+    deck, inplace_columns, _ = decks.characterise(setup, 7, 0, 0.72, devices, (-0.5, 0.3, 0.005))
+    assert len(inplace_columns[1]) == 1 and inplace_columns[1] == ["i(vm1a10)"]
+    assert "EF1a11 F1a11 0 VALUE={0.0000 + 0 * V(SWEEP)}" in deck
+    assert "EF1a10 F1a10 0 VALUE={0.0000 + -1 * V(SWEEP)}" in deck
+
+
+def test_model_levels_map_the_ladder_nodes_in_order():
+    levels = decks.model_levels({k: k / 10 for k in range(1, 9)})
+    assert levels["xdut.xmult.a1"] == levels["xdut.xmult.ar1"] == pytest.approx(0.1)
+    assert levels["xdut.n1"] == pytest.approx(0.2)
+    assert levels["xdut.xmult.a4"] == pytest.approx(0.7)
+    assert levels["vout"] == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        decks.model_levels({k: 0.1 for k in range(1, 8)})
+
+
+def test_stray_deck_drives_each_node_set_in_turn():
+    setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
+    low = decks.stray(setup, [0, 5], 0, 0.72)
+    assert "VA2C1 xm1.a2 0 DC 0.2700 AC 1" in low and "VR2C1 xm1.ar2 0 DC 0.2700 AC 0" in low
+    assert "VN4C0 O0 0 DC 0.7200 AC 0" in low
+    assert "echo node_1_a4 $&a4c1" in low and "echo pump_0_3 $&p3c0" in low and "echo node_0_n4 $&n4c0" in low
+    assert low.index("echo node_0_a1") < low.index("alter @vn1c0[acmag] = 1") < low.index("echo node_0_n1")
+    high = decks.stray(setup, [7], 1, 1.0)
+    assert "VR1C0 xm0.ar1 0 DC 0.1250 AC 1" in high and "i(va1c0) + i(vr1c0)" in high
+
+
+def test_detector_and_idle_decks_measure_what_the_model_reads():
+    setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
+    detector = decks.detector_thresholds(setup)
+    assert "echo rise_value $&rise_value" in detector and "fall=1 td=1600u" in detector
+    idle = decks.idle_table(setup, 7, 0)
+    assert ".dc VRAIL 0 1.9 0.05" in idle and "XSEL VOUT VOUT VOUT 0 VOUT 0 " in idle

@@ -72,8 +72,24 @@ def test_sweep_lists_an_unsettled_code_and_leaves_it_out_of_the_choice(tmp_path)
     records = sweep_table.read_records(tmp_path, "tt")
     assert "3.2 mV still to come" in records[7]["unsettled"]
     assert sweep_table.best_code(records) == 0
-    lines, _ = sweep_table.section(records, "tt", 0)
+    lines, _, chosen = sweep_table.section(records, "tt", 0, (2, 0.51))
     assert "| 7 | | the output had not settled within 120 us (3.2 mV still to come) | | |" in lines
+    assert chosen == 2 and any("The model's code is 2 (0.5100 V in the model), 2 from the transistor optimum."
+                               in line for line in lines)
+
+
+def write_model_run(folder, record):
+    run = folder / "spec" / "rect" / "tt_hirange_0.0_iload_1e-06_vpk_0.2"
+    run.mkdir(parents=True)
+    (run / "figures.json").write_text(json.dumps(record))
+
+
+def test_sweep_reads_the_model_code_and_refuses_a_run_without_it(tmp_path):
+    write_model_run(tmp_path / "good", {"hirange": 0, "model_code": 4, "vout_model": 0.78})
+    assert sweep_table.model_code(tmp_path / "good", "tt", 0) == (4, 0.78)
+    write_model_run(tmp_path / "bad", {"hirange": 0, "code": 4, "vout": 0.78})
+    with pytest.raises(SystemExit):
+        sweep_table.model_code(tmp_path / "bad", "tt", 0)
 
 
 def test_sweep_fails_on_a_run_that_stopped_for_another_reason(tmp_path):

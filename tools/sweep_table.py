@@ -51,8 +51,18 @@ def best_code(records):
     return max(settled, key=lambda code: (records[code]["vout"], -code))
 
 
-def section(records, corner, hirange):
+def model_code(folder, corner, hirange):
+    """The model's code and output from rect's own run at the range's load."""
+    pattern = f"{corner}_hirange_{hirange}.0_*"
+    path, record = one_record(folder, pattern, f"the model's run at {corner}, range {hirange}", "sweep_table")
+    if not isinstance(record.get("model_code"), int) or "vout_model" not in record or record.get("hirange") != hirange:
+        sys.exit(f"sweep_table: {path} lacks the model's code or output")
+    return record["model_code"], record["vout_model"]
+
+
+def section(records, corner, hirange, model):
     best = best_code(records)
+    chosen, model_output = model
     lines = [
         f"## {corner}, {RANGES[hirange]} range",
         "",
@@ -67,11 +77,13 @@ def section(records, corner, hirange):
         bank = f"{record['bank_power'] * 1e6:.3f}" if "bank_power" in record else "not recorded"
         lines.append(f"| {code} | {record['vin_pk'] * 1e3:.1f} | {record['vout']:.4f} | "
                      f"{record['efficiency']:.2f} | {bank} |")
-    lines += ["", f"Highest output: code {best}, {records[best]['vout']:.4f} V at {records[best]['efficiency']:.2f} %.", ""]
-    return lines, best
+    lines += ["", f"Highest output: code {best}, {records[best]['vout']:.4f} V at {records[best]['efficiency']:.2f} %. "
+              f"The model's code is {chosen} ({model_output:.4f} V in the model)"
+              + (", the same." if chosen == best else f", {abs(chosen - best)} from the transistor optimum."), ""]
+    return lines, best, chosen
 
 
-def document(sections, command, capacitor, start):
+def document(sections, differences, command, capacitor, start):
     lines = [
         "# Output and efficiency against code",
         "",
@@ -79,12 +91,17 @@ def document(sections, command, capacitor, start):
         f"Low range: {LOADS[0]}. High range: {LOADS[1]}. Each run starts with the output and stage nodes "
         f"at {start} V and runs until settled on its trend, so no start-up time is recorded here. "
         "A run that had not settled after its last window is listed as such and takes no part in the choice of code. "
-        f"Pump capacitor: `{capacitor}`. results/trim_codes.json holds the highest-output codes.",
+        f"Pump capacitor: `{capacitor}`. The model's code below each table comes from rect's own run at the "
+        "range's load, from an empty output at the low range and the high range. results/trim_codes.json holds the highest-output codes of the sweep and the model's codes.",
         "",
     ]
     for section_lines in sections:
         lines += section_lines
-    return "\n".join(lines)
+    lines += ["## Model's code against the transistor optimum", ""]
+    differ = [f"{corner}, {RANGES[hirange]} range: model {chosen}, transistors {best}"
+              for corner, hirange, best, chosen in differences if best != chosen]
+    lines += [f"- {line}" for line in differ] if differ else ["The model's code is the transistor optimum everywhere."]
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -92,18 +109,25 @@ def main():
         sys.exit("usage: sweep_table.py RUN_FOLDER OUTPUT.md CODES.json COMMAND PUMP_CAPACITOR_LINE START")
     folder, output, codes_path = Path(sys.argv[1]), Path(sys.argv[2]), Path(sys.argv[3])
     command, capacitor, start = sys.argv[4], sys.argv[5], sys.argv[6]
-    sections, codes = [], {name: {} for name in RANGES.values()}
+    sections, differences = [], []
+    codes = {name: {} for name in RANGES.values()}
+    models = {name: {} for name in RANGES.values()}
     for hirange in RANGES:
         for corner in CORNERS:
-            lines, best = section(read_records(folder / RANGES[hirange], corner, hirange), corner, hirange)
+            model = model_code(folder / f"model-{RANGES[hirange]}", corner, hirange)
+            lines, best, chosen = section(read_records(folder / RANGES[hirange], corner, hirange), corner, hirange,
+                                          model)
             sections.append(lines)
+            differences.append((corner, hirange, best, chosen))
             codes[RANGES[hirange]][corner] = best
-            print(f"sweep_table: {corner}, {RANGES[hirange]} range: code {best}", flush=True)
-    output.write_text(document(sections, command, capacitor, start))
+            models[RANGES[hirange]][corner] = chosen
+            print(f"sweep_table: {corner}, {RANGES[hirange]} range: code {best}, model's code {chosen}", flush=True)
+    output.write_text(document(sections, differences, command, capacitor, start))
     codes_path.write_text(json.dumps({
         "generated_by": f"tools/sweep_table.py, from `{command}`",
-        "rule": "code of highest output at the range's load, transistor sweep on the schematic",
-        "codes": codes}, indent=1) + "\n")
+        "rule": "codes: highest output at the range's load in the transistor sweep on the schematic; "
+                "model_codes: the model's trim rule, which rect uses",
+        "codes": codes, "model_codes": models}, indent=1) + "\n")
     print(f"sweep_table: written {output} and {codes_path}", flush=True)
 
 

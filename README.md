@@ -91,9 +91,65 @@ signoff/pending and described in doc/failures.md.
 | CODE0, CODE1, CODE2 | in | GND or VOUT | width trim, static |
 | RANGE | in | GND or VOUT | 0 for 1 uA, 1 for 10 uA, static |
 
+## Real-number model
+
+model/pico_doubler_model.sv is a real-number SystemVerilog model of the IP for the chip's
+own simulations. It steps the carrier in 32 time steps a cycle on its clock and holds the
+multiplier's eight nodes as reals. Each diode follows i = I_S (exp(v / n phi_t) - 1) with its
+own I_S and n, integrated exactly over a time step between the capacitances of its two
+nodes, so the pump capacitors' droop from every diode's forward and reverse charge is
+part of the solution. The pump nodes take the carrier through C_P / (C_P + C_stray), the
+output node is charged by the net current into its capacitance less the load and the
+current that limiter, detector and range select draw at that rail level (the limiter's
+clamp is the steep end of that table), and READY rises at the detector's rise and falls at
+its fall.
+
+| Port | Direction | Type | Function |
+|---|---|---|---|
+| clk | in | logic | model time step, 1/32 of a carrier cycle |
+| rst_n | in | logic | empties every node while low |
+| vpk | in | real | carrier peak at the pin (V) |
+| iload | in | real | load current (A) |
+| code | in | logic [2:0] | width trim |
+| range_hi | in | logic | RANGE |
+| vout | out | real | VOUT (V) |
+| ready | out | logic | READY |
+
+The parameters of one corner are read from the file given by
+`+pico_doubler_params=FILE`, one item a line: `temperature`, `rise`, `fall`, `output`
+(capacitance at VOUT with its 20 pF), `store K C`, `pump RANGE K C_P C_STRAY`,
+`diode RANGE CODE D I_S N` and `idle V I` (rail current against level). An unknown,
+garbled or missing item stops the simulation, as does a code whose diodes are not in the
+file. rect writes the file of its run as model_parameters.txt in its run folder.
+
+Every parameter comes from block runs at the same corner inside rect: the detector's
+thresholds from a slow ramp, the rail current from a DC sweep of limiter, detector and
+range select, the node capacitances from AC runs at the carrier, and each diode's I-V in
+place at its own levels for every code. I_S and n are fitted so that the sine law gives
+the same mean and fundamental current as the diode's I-V under the swing that the model
+itself puts across that diode, and the fits follow the model's operating points for three
+rounds. The native's reverse current grows as the stage levels fall and the range
+switches take their drive from the rail, so the ladder is characterised at the output level
+that the model finds, searched from 0.3 V by the secant method, which keeps the level that
+a start from empty reaches. At the low range the idle range bank is held still and left
+out of the model.
+
+The trim rule takes the code with the highest model output at the range's load (200 mV
+at 1 uA, or 300 mV at 10 uA). rect simulates the transistors at that code, prints code,
+vout_model and model_error (model against schematic, in mV), and says in its log which
+figures come from the model. The code_sweep bench runs the transistors at the model's code
+and its neighbours, going further only while the output still rises, and prints
+code_error for the two stretch rows.
+
+tests/model/pico_doubler_model_tb.sv is the model's self-checking testbench under Icarus:
+known answers of the closed-form sine law for equal diodes (within 1 mV), READY's
+hysteresis on a slow carrier ramp both ways, and a start from an empty output that must
+settle where a start from above does. It fails on any unknown output. `make test` runs it
+with the unit tests.
+
 ## Running it
 
-You need ngspice, Python 3 with NumPy and pytest, GNU make, the sky130A kit under
+You need ngspice, Icarus Verilog, Python 3 with NumPy and pytest, GNU make, the sky130A kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at the
 corners and holds each figure to its limit. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
@@ -112,7 +168,7 @@ remake the records in results/, outside CI:
 | Target | Record | Content |
 |---|---|---|
 | `make feasibility` | results/feasibility.md | ideal-capacitor ladder of the kit's natives against width at the five corners, checked against the kit's measured device facts |
-| `make sweep` | results/sweep.md, results/trim_codes.json | output and efficiency of the whole IP against the eight codes at the five corners in both ranges, and each corner's code of highest output |
+| `make sweep` | results/sweep.md, results/trim_codes.json | output and efficiency of the whole IP against the eight codes at the five corners in both ranges, each corner's code of highest output, and the model's code beside it |
 | `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners, and the range bank joined at RANGE 1 |
 | `make crossings` | results/crossings.md | the shortest bench of each block at ss and fs at 70 C, sf at 0 C, the high range started from 0 V when cold, and idle when hot |
 
@@ -121,8 +177,9 @@ On eight cores `make sweep` takes about 20 minutes, `make feasibility` and `make
 | Path | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell pico_doubler |
-| benches/ | the rect and feasibility command benches and the detector, idle, limiter_loop and limiter_knee decks |
-| measure/ | the benches' own measurements: diode fit, in-place bias plan, decks, settling, trim codes, waveforms, amplitude |
+| model/ | the real-number model and the run that rect's trim rule drives |
+| benches/ | the rect, code_sweep and feasibility command benches and the detector, idle, limiter_loop, limiter_knee and switch_leak decks |
+| measure/ | the benches' own measurements: diode fits, in-place bias plan, decks, settling, the trim rule and the model's runs, waveforms, amplitude |
 | tools/ | generators of the records in results/ and of the recorded test cases |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
