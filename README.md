@@ -18,26 +18,28 @@ READY once the rail can be used.
                                                                                 +-------+ +----------+
 ```
 
-Every block is transistors, simulated from the schematic with estimated wire loads.
-Nothing is drawn yet.
+Every block is transistors, simulated from the schematic with estimated wire loads, and a
+real-number SystemVerilog model of the whole IP sets the trim code. Nothing is drawn yet.
 
 ## Results
 
-Schematic figures at the five corners, from `signoff run signoff/pico_doubler.toml` on this
-tree (the CI run). The rect rows start from an empty output with each corner's code from
-results/trim_codes.json, shown in the first row. Detector figures are the range or the worst of 30
-mismatch samples. A figure in bold misses its row, and "no settled run" means that rect
-stopped because the output was still moving after 200 us.
+Figures at the five corners from `signoff run signoff/pico_doubler.toml` on this tree (the
+CI run), from the schematic unless the row says model. The rect rows start from an empty
+output with the code that the model's trim rule picks at each corner, shown in the first
+row. At sf_hot the start from empty is still rising at 200 us, so its output and efficiency
+come from a run started at the model's node levels, and its READY figures from the start
+from empty. Detector figures are the range or the worst of 30 mismatch samples. A figure
+in bold misses its row.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| code, low and high range | | 5 and 7 | 7 and 7 | 2 and 0 | 7 and 7 | 0 and 0 |
-| function (READY at the end) | 1 | 1 | 1 | **0** | 1 | **no settled run** |
-| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.768 | 0.790 | **0.127** | 0.711 | **no settled run** |
+| code from the model, low and high range | | 6 and 7 | 7 and 7 | 0 and 0 | 7 and 7 | 0 and 0 |
+| function (READY at the end) | 1 | 1 | 1 | **0** | 1 | **0** |
+| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.767 | 0.790 | **0.127** | 0.711 | **0.108** |
 | vout_high, 300 mV, 10 uA (V) | at least 0.70 | 1.029 | 0.923 | **0.142** | 0.787 | **0.167** |
-| efficiency, 200 mV, 1 uA (%) | at least 20 | **6.25** | **18.72** | **0.67** | 25.16 | **no settled run** |
+| efficiency, 200 mV, 1 uA (%) | at least 20 | **5.87** | **18.72** | **0.67** | 25.16 | **0.48** |
 | vout_limit, 1 V, both ranges (V) | at most 1.90 | 1.654 | 1.755 | 1.510 | 1.715 | 1.570 |
-| startup (us) | at most 40 | 20.5 | 27.9 | **not asserted** | 20.2 | **no settled run** |
+| startup (us) | at most 40 | 20.5 | 27.9 | **not asserted** | 20.2 | **not asserted** |
 | ready_rise (V) | 0.48 to 0.68 | 0.583 to 0.642 | 0.579 to 0.627 | 0.584 to 0.644 | 0.597 to 0.652 | 0.562 to 0.627 |
 | ready_fall, lowest (V) | at least 0.45 | 0.528 | 0.488 | 0.517 | 0.557 | 0.479 |
 | ready_hysteresis, lowest (mV) | at least 30 | 48.9 | 48.8 | 59.3 | 34.8 | 71.0 |
@@ -46,13 +48,25 @@ stopped because the output was still moving after 200 us.
 | limiter_knee, 1 mA point (V) | at most 1.80 when cold | | 1.708 | | 1.673 | |
 | limiter_leak_1v0 (nA) | at most 40 at tt | 12.1 | | | | |
 | limiter_leak_0v8 (nA) | at most 10 when hot | | | 7.06 | | 5.17 |
-| startup_clean, 200 mV (false READY) | 0 | 0 | 0 | 0 | 0 | **no settled run** |
+| startup_clean, 200 mV (false READY) | 0 | 0 | 0 | 0 | 0 | 0 |
 | startup_clean_1v, both ranges (false READY) | 0 | 0 | 0 | 0 | 0 | 0 |
 | bank_power (uW) | at most 0.1 when cold | | 0.042 | | 0.053 | |
 | range_switch_leak, printed only (nA) | at most 20 | **236** | **32** | **1632** | 10.9 | **3114** |
 | range_short_leak, printed only (nA) | at most 200 | **850** | **204** | **3043** | 83 | **4678** |
-| inplace_agreement (%) | at most 10 at tt | 6.6 | | | | |
-| model_agreement | at most 30 mV | model not built | | | | |
+| inplace_agreement (%) | at most 10 at tt | 6.9 | | | | |
+| vout_model, 200 mV, 1 uA (V, model) | | 0.794 | 0.800 | 0.128 | 0.722 | 0.112 |
+| model_agreement, model against schematic (mV) | at most 30 | 27.2 | 10.1 | 0.45 | 10.6 | 3.5 |
+| vout_model, 300 mV, 10 uA (V, model), printed only | | 1.108 | 0.967 | 0.924 | 0.817 | 0.792 |
+| code_choice_low, printed only (codes) | at most 1 | **2** | 0 | 0 | 0 | 0 |
+| code_choice_high, printed only (codes) | at most 1 | 0 | 0 | **no settled run** | 0 | 0 |
+
+The model agrees with the schematic within 30 mV at the first condition at every corner,
+hot corners included, reading high by 10 to 27 mV at tt and the cold corners. In the high
+range at ff_hot and sf_hot the model settles at a level that holds itself up (0.92 and
+0.79 V), which the transistors never reach from an empty output, and the code_sweep run at
+ff_hot in the high range stops because a neighbour's output does not settle; doc/failures.md
+gives both. At tt the transistor optimum lies two codes below the model's, 5 mV higher, on a
+flat top (code_sweep).
 
 The cold corners and tt hold every row but efficiency, which holds at fs_cold only. An
 ideal-capacitor ladder of the kit's native (`make feasibility`, results/feasibility.md,
@@ -130,8 +144,9 @@ the same mean and fundamental current as the diode's I-V under the swing that th
 itself puts across that diode, and the fits follow the model's operating points for three
 rounds. The native's reverse current grows as the stage levels fall and the range
 switches take their drive from the rail, so the ladder is characterised at the output level
-that the model finds, searched from 0.3 V by the secant method, which keeps the level that
-a start from empty reaches. At the low range the idle range bank is held still and left
+that the model finds, searched from 0.3 V by the secant method. At the low range this keeps
+the level that a start from empty reaches; in the high range at the hot corners it does not
+(see the results below). At the low range the idle range bank is held still and left
 out of the model.
 
 The trim rule takes the code with the highest model output at the range's load (200 mV
@@ -172,7 +187,7 @@ remake the records in results/, outside CI:
 | `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners, and the range bank joined at RANGE 1 |
 | `make crossings` | results/crossings.md | the shortest bench of each block at ss and fs at 70 C, sf at 0 C, the high range started from 0 V when cold, and idle when hot |
 
-On eight cores `make sweep` takes about 20 minutes, `make feasibility` and `make crossings` about 6 minutes each, and `make spread` about 2.
+On eight cores `make sweep` takes about 45 minutes, `make feasibility` and `make crossings` about 6 minutes each, and `make spread` about 2.
 
 | Path | Content |
 |---|---|

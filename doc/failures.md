@@ -247,7 +247,9 @@ second 120 us window (rect on the schematic). rect fails such a run rather than 
 and results/sweep.md lists each one as unsettled and leaves it out of the choice of code.
 At ff_hot the recorded code is therefore the highest settled one (2 at the low range, 0 at
 the high range). The rows at ff_hot are out of reach at any code, so the choice moves no
-verdict; a start from a lower level at the hot corners would settle these runs.
+verdict; a start from a lower level at the hot corners would settle these runs. rect now
+takes the model's code, 0 at ff_hot in both ranges, and the sweep's ff_hot optimum of 2 at
+the low range is the best of the settled codes only.
 
 ## The real-number model against the schematic
 
@@ -306,3 +308,7 @@ reach either way, so this is recorded and not mended; a model whose diode parame
 the rail level during its own start would remove it. At fs_cold in the high range the
 search's outputs scattered by about 20 mV about a level near 0.82 V and never met their 2 %
 tolerance in eight levels, which stopped rect; the search now keeps its closest level.
+In the sign-off run the code_sweep bench at ff_hot in the high range stopped because the
+transistor output at code 1, started at the model's node levels for that upper level, was
+still moving after 120 us; code_choice_high is a stretch row, so it is printed as not
+measured there.
