@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import rect  # noqa: E402
-from measure import decks, neighbours, trim, waveform  # noqa: E402
+from measure import decks, neighbours, trim  # noqa: E402
 from measure.log import reporter  # noqa: E402
 
 say, fail = reporter("code_sweep")
@@ -21,9 +21,7 @@ def settled_output(conditions, code, start, source_amplitude):
                                                                  source_amplitude)
     if not done:
         fail(f"code {code}: the output had not settled ({to_come:.1f} mV still to come)")
-    t = table["time"]
-    stop = float(t[-1])
-    return waveform.mean_over(t, table["v(vout)"], stop - rect.AVERAGE_CYCLES * rect.PERIOD, stop), source_amplitude
+    return rect.settled_level(table), source_amplitude
 
 
 def main():

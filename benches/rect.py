@@ -19,14 +19,6 @@ CELLS = ["rf_coupling", "multiplier", "range_select", "limiter", "detector"]
 PERIOD = 1 / decks.CARRIER
 VOUT_EXPECTED = 0.72
 
-# The printed diode figures fit the forward region, where the crests do their work. A native's
-# drain-coupled channel makes the slope at the cold corners steeper than phi_t, so the
-# ideality factor is an effective one and may fall below 1. The model's own fit covers the
-# whole swing (measure/trim).
-FIT_LOW = 0.0
-FIT_HIGH = 0.12
-IDEALITY_RANGE = (0.6, 8.0)
-
 # Runs are limited by count: the amplitude search takes at most three transients and a
 # run that has not settled is repeated once at twice the length.
 ATTEMPTS = 3
@@ -105,7 +97,7 @@ def trimmer(conditions):
 # Diodes in place
 def report_diodes(conditions, table, level):
     try:
-        fits, singles = trim.forward_fits(table, conditions["temp"], FIT_LOW, FIT_HIGH, IDEALITY_RANGE)
+        fits, singles = trim.forward_fits(table, conditions["temp"])
     except ValueError as error:
         fail(str(error))
     worst = 0.0
@@ -201,6 +193,13 @@ def simulate(conditions, code, model_nodes):
     return table, warm, warm_peak
 
 
+def settled_level(table):
+    """Output averaged over the run's last AVERAGE_CYCLES carrier cycles."""
+    t = table["time"]
+    stop = float(t[-1])
+    return waveform.mean_over(t, table["v(vout)"], stop - AVERAGE_CYCLES * PERIOD, stop)
+
+
 def bank_power(table):
     """Real power that the range pump capacitors carry from the RF rail into the range bank."""
     current = -sum(table[column] for column in decks.bank_columns())
@@ -226,9 +225,8 @@ def report(conditions, code, startup, table, peak, record):
         return None
 
     # Settled output and power
-    t, vout = table["time"], table["v(vout)"]
-    stop = float(t[-1])
-    level = waveform.mean_over(t, vout, stop - AVERAGE_CYCLES * PERIOD, stop)
+    t = table["time"]
+    level = settled_level(table)
     current = (table["v(src)"] - table["v(rfin)"]) / decks.SOURCE_OHMS
     input_power = waveform.average_power(t, table["v(rfin)"], current, PERIOD, AVERAGE_CYCLES)
     efficiency = waveform.efficiency_percent(level * conditions["iload"], input_power)

@@ -115,8 +115,9 @@ Review after the first landing
      - The trim rule at ss_cold picks a code past the widths that give 20 %.
      - serious
      - Span, base and pump capacitors placed by a sweep at the five corners.
-     - ``make sweep`` at the five corners in both ranges (results/sweep.md), whose record
-       gives rect each corner's code.
+     - ``make sweep`` at the five corners in both ranges (results/sweep.md), which now sets
+       the model's code beside the transistor optimum; rect takes the model's code (the
+       model picks code 7 at ss_cold in both ranges, sign-off run of commit 289d914).
    * - 13
      - Range switches at N1 and N2 carry far less than 10 uA at the cold corners, so range
        diodes D3 to D6 never join.
@@ -219,8 +220,11 @@ Review of the revised plan
    * - 25
      - CI CPU time once the layout lands.
      - serious
-     - 1 V rows stop at 20 us; the code sweep is outside CI.
-     - wall time printed by .ci/run.
+     - 1 V rows stop at 20 us; the full code sweep is outside CI, and code_sweep simulates
+       only the model's code and its neighbours, going further only while the output rises.
+     - wall time printed by .ci/run: 1332 s on 8 cores with the model and code_sweep, before
+       the layout (CI run of commit 289d914). The planted model fault reruns vout_low_held
+       at three corners rather than a short run.
    * - 26
      - The base groups alone cannot carry the rail past 0.75 V at fs_cold.
      - minor

@@ -280,30 +280,11 @@ def stray(setup, codes, hirange, vout):
     return "\n".join(lines + control) + "\n"
 
 
-def detector_thresholds(setup, vout_high=0.72, vout_low=0.40, ramp_us=1500):
-    """READY's rise and fall on a slow ramp of the rail, nominal devices, as the detector deck ramps."""
-    lines = [prelude(setup, "detector thresholds on a slow ramp")]
-    lines += [
-        f"VRAMP RAMP 0 PWL(0 0 100u {vout_low} {100 + ramp_us}u {vout_high} {150 + ramp_us}u {vout_high} "
-        f"{150 + 2 * ramp_us}u {vout_low})",
-        "RSRC RAMP VOUT 1k",
-        f"XCOUT VOUT 0 sky130_fd_pr__cap_mim_m3_1 w={OUTPUT_SIDE_UM} l={OUTPUT_SIDE_UM}",
-        "XDET VOUT 0 READY detector",
-        "XLOAD READY 0 0 VOUT VOUT READY_B sky130_fd_sc_hd__inv_1",
-        "CW_READY_B READY_B 0 2f",
-        ".control",
-        "save v(vout) v(ready)",
-        f"tran 20n {150 + 2 * ramp_us}u 0 250n",
-        "let rise_value = -1",
-        "let fall_value = -1",
-        "meas tran rise_value find v(vout) when v(ready)=v(vout)*0.5 rise=1 td=110u",
-        f"meas tran fall_value find v(vout) when v(ready)=v(vout)*0.5 fall=1 td={100 + ramp_us}u",
-        "echo rise_value $&rise_value",
-        "echo fall_value $&fall_value",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def detector_bench(setup, path):
+    """The detector bench's own deck under this run's models and cells, with its includes dropped."""
+    lines = Path(path).read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    return "\n".join([prelude(setup, lines[0])] + body) + "\n"
 
 
 def idle_table(setup, code, hirange, top=1.9, step=0.05):

@@ -5,6 +5,8 @@ from pathlib import Path
 
 from measure import decks, diode, inplace, model, spice, waveform
 
+ROOT = Path(__file__).resolve().parent.parent
+DETECTOR_BENCH = ROOT / "benches/detector.sp"
 CODES = range(8)
 RULE = {0: (0.2, 1e-6), 1: (0.3, 10e-6)}
 OUTPUT_CAPACITANCE_NAME = "node_{copy}_n4"
@@ -29,6 +31,10 @@ FIT_ROUNDS = 3
 DAMPING = 0.5
 MODEL_CYCLES = 3000
 STEP = 0.005
+
+# Forward region of the printed in-place figures and of the fit's fallback n
+FORWARD = (0.0, 0.12)
+IDEALITY_RANGE = (0.6, 8.0)
 
 
 class TrimError(RuntimeError):
@@ -73,12 +79,18 @@ class Trim:
 
     # Detector and rail loads
     def detector(self):
-        text = self.ngspice("detector_thresholds", decks.detector_thresholds(self.setup))
-        values = echoed_table(text, r"(rise|fall)_value")
-        rise, fall = values.get("rise_value", -1.0), values.get("fall_value", -1.0)
-        if not (0 < fall < rise):
-            raise TrimError(f"detector thresholds not found (rise {rise}, fall {fall})")
-        return rise, fall
+        """READY's rise and its fall on the slow ramp, from the detector bench with nominal devices."""
+        text = self.ngspice("detector", decks.detector_bench(self.setup, DETECTOR_BENCH))
+        values = {}
+        for name in ("rise", "fall_slow"):
+            found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+            try:
+                values[name] = float(found[-1])
+            except (IndexError, ValueError):
+                raise TrimError(f"the detector bench printed no number for {name}") from None
+        if not (0 < values["fall_slow"] < values["rise"]):
+            raise TrimError(f"detector thresholds are not ordered (rise {values['rise']}, fall {values['fall_slow']})")
+        return values["rise"], values["fall_slow"]
 
     def idle(self, code):
         self.ngspice("idle_table", decks.idle_table(self.setup, code, self.hirange))
@@ -217,11 +229,9 @@ class Trim:
         return results, fits, path
 
     def forward_ideality(self, table, number):
-        """n of the forward region from 0 to 0.12 V, or None where it cannot be fitted."""
-        drop = table["drop"]
-        chosen = (drop > 0) & (drop < 0.12)
+        """n of the forward region, or None where it cannot be fitted."""
         try:
-            return diode.fit_diode(drop[chosen], table["inplace"][number][chosen], self.temp_c, (0.6, 8.0))[1]
+            return forward_fit(table["drop"], table["inplace"][number], self.temp_c)[1]
         except ValueError:
             return None
 
@@ -240,12 +250,15 @@ class Trim:
         })
 
 
-def forward_fits(table, temp_c, low, high, ideality_range):
+def forward_fit(drop, current, temp_c):
+    chosen = (drop > FORWARD[0]) & (drop < FORWARD[1])
+    return diode.fit_diode(drop[chosen], current[chosen], temp_c, IDEALITY_RANGE)
+
+
+def forward_fits(table, temp_c):
     """Forward-region fits of one code's diodes, in place and alone."""
-    drop = table["drop"]
-    chosen = (drop > low) & (drop < high)
     fits, singles = {}, {}
     for number in inplace.DIODES:
-        fits[number] = diode.fit_diode(drop[chosen], table["inplace"][number][chosen], temp_c, ideality_range)
-        singles[number] = diode.fit_diode(drop[chosen], table["alone"][number][chosen], temp_c, ideality_range)
+        fits[number] = forward_fit(table["drop"], table["inplace"][number], temp_c)
+        singles[number] = forward_fit(table["drop"], table["alone"][number], temp_c)
     return fits, singles

@@ -114,9 +114,16 @@ def test_stray_deck_drives_each_node_set_in_turn():
     assert "VR1C0 xm0.ar1 0 DC 0.1250 AC 1" in high and "i(va1c0) + i(vr1c0)" in high
 
 
-def test_detector_and_idle_decks_measure_what_the_model_reads():
+def test_detector_bench_runs_under_the_prelude_without_its_includes(tmp_path):
     setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
-    detector = decks.detector_thresholds(setup)
-    assert "echo rise_value $&rise_value" in detector and "fall=1 td=1600u" in detector
+    bench = tmp_path / "bench.sp"
+    bench.write_text("detector thresholds\n.include $PDK_ROOT/cells.spice\nXDET VOUT 0 READY detector\n.end\n")
+    deck = decks.detector_bench(setup, bench)
+    assert deck.startswith("detector thresholds\n.include h.spice")
+    assert "$PDK_ROOT" not in deck and "XDET VOUT 0 READY detector" in deck and deck.count("detector thresholds") == 1
+
+
+def test_idle_deck_sweeps_the_rail_with_the_select_on_it():
+    setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
     idle = decks.idle_table(setup, 7, 0)
     assert ".dc VRAIL 0 1.9 0.05" in idle and "XSEL VOUT VOUT VOUT 0 VOUT 0 " in idle

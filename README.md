@@ -60,13 +60,13 @@ in bold misses its row.
 | code_choice_low, printed only (codes) | at most 1 | **2** | 0 | 0 | 0 | 0 |
 | code_choice_high, printed only (codes) | at most 1 | 0 | 0 | **no settled run** | 0 | 0 |
 
-The model agrees with the schematic within 30 mV at the first condition at every corner,
-hot corners included, reading high by 10 to 27 mV at tt and the cold corners. In the high
-range at ff_hot and sf_hot the model settles at a level that holds itself up (0.92 and
-0.79 V), which the transistors never reach from an empty output, and the code_sweep run at
-ff_hot in the high range stops because a neighbour's output does not settle; doc/failures.md
-gives both. At tt the transistor optimum lies two codes below the model's, 5 mV higher, on a
-flat top (code_sweep).
+In the same run the model agrees with the schematic within 30 mV at the first condition at
+every corner, hot corners included, reading high by 10 to 27 mV at tt and the cold corners.
+In the high range at ff_hot and sf_hot the model settles at a level that holds itself up
+(0.92 and 0.79 V, model), which the transistors never reach from an empty output, and the
+code_sweep run at ff_hot in the high range stops because a neighbour's output does not
+settle; doc/failures.md gives both. At tt code_sweep finds the schematic's optimum two codes
+below the model's and 5 mV higher, on a flat top.
 
 The cold corners and tt hold every row but efficiency, which holds at fs_cold only. An
 ideal-capacitor ladder of the kit's native (`make feasibility`, results/feasibility.md,

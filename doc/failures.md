@@ -254,8 +254,9 @@ the low range is the best of the settled codes only.
 ## The real-number model against the schematic
 
 The first model took the closed-form sine law with I_S and n fitted on the forward drop
-from 0 to 0.12 V, as rect's in-place figures are. Offline runs of that law gave 0.87 V at tt
-against 0.766 V on the schematic, and 0.78 V at ff_hot against 0.127 V. Two things were
+from 0 to 0.12 V, as rect's in-place figures are. Evaluated on `make spread`'s fits at code 7,
+that law gave 0.87 V at tt against 0.766 V on the schematic (`make sweep`, code 7), and 0.78 V
+at ff_hot against 0.127 V. Two things were
 missing. The native's reverse current over the carrier's swing is I_S to seven times I_S,
 which a forward fit does not see, and the gross charge that the diodes move through each
 pump capacitor every cycle is about I_S / f, some 40 mV on 20 pF at tt, which is the droop
@@ -269,11 +270,13 @@ quasi-static diode and the node capacitances carry the physics.
 
 The model's first step was a linearised backward-Euler step a diode, which left the output
 0.8 V divided by the steps a cycle below ngspice with the same ideal diodes (26 mV at 32
-steps). The step now integrates the diode law exactly between the two node capacitances;
-32, 64 and 128 steps agree within 0.03 mV and lie within 0.7 mV of ngspice.
+steps; model runs under Icarus against a throwaway ngspice deck of eight ideal diodes of
+8 uA and n = 2 on 20 pF). The step now integrates the diode law exactly between the two
+node capacitances; in the same comparison 32, 64 and 128 steps agree within 0.03 mV and lie
+within 0.7 mV of ngspice.
 
 With the ladder characterised at a 0.72 V output, tt came within 12 mV, but ff_hot gave
-0.42 V against 0.127 V. At the hot corners the native's reverse current grows as the stage
+0.42 V against 0.127 V (development runs of rect, model against schematic). At the hot corners the native's reverse current grows as the stage
 levels fall, so the ladder must be characterised at the level where it runs. The level is
 now searched by the secant method. Searched down from 0.72 V, ff_hot came within 8 mV but
 sf_hot gave 0.148 V against a settled 0.109 V, with the range bank's pump nodes following the
@@ -281,13 +284,15 @@ low ones in the characterisation. The quasi-static ladder showed the bank's part
 bank joined it gave 0.099 V at ff_hot against 0.128 V, and with the bank removed from a
 throwaway copy of the multiplier it gave 0.140 V against 0.142 V on the schematic. The idle
 bank at the low range is therefore held still in the characterisation and left out of the
-model, which costs about 14 mV at ff_hot and 9 mV at sf_hot on the schematic.
+model. On the schematic the bank moves the output by about 14 mV at ff_hot and 9 mV at
+sf_hot (rect at code 2 from 0.3 V, with and without the bank).
 
 In the high range at ff_hot the model found a level that holds itself up (0.97 V with the
 ladder characterised at 1.0 V) while the transistors from an empty output stay at 0.14 V,
 because the range switches take their drive from the rail. The search now starts at 0.3 V
 and keeps the level that a start from empty reaches. A search tolerance of 10 % stopped tt at
-0.849 V and gave 37.6 mV of model error; at 2 % the search settles at 0.79 V.
+0.849 V and gave 37.6 mV of model error; at 2 % the search settles at 0.79 V and gives
+27.2 mV (sign-off run of commit 289d914).
 
 At fs_cold in the high range one diode ran with a mean drop of +35 mV, where no I_S and n
 give both the mean and the fundamental exactly, and the fit stopped rect. The fit is now
@@ -297,17 +302,21 @@ A dead pump stage, as in the planted fault with its third pump capacitor at 0.2 
 that stage's diodes with a swing of a millivolt, where any n matches the diode's
 conductance and the fit ran to the end of its range and stopped rect. The fit now takes the
 forward region's n there and matches I_S to it, so the model follows the fault: at tt it
-picks code 3 and gives 0.537 V instead of code 6 and 0.795 V.
+picks code 3 and gives 0.537 V (model) against 0.531 V on the schematic, instead of code 6
+and 0.795 V (rect at tt on a patched copy). The fault was first drawn at 50 um square
+(5 pF), where fs_cold gave 0.698 V on the schematic, 2 mV under the row, too close to serve
+as a planted fault; the dropped zero is the fault kept.
 
 In the high range at ff_hot and sf_hot the search from 0.3 V still climbs to the level that
 holds itself up: the model gives 0.92 and 0.79 V where the transistors from an empty output
-stay at 0.142 and 0.167 V (rect on the schematic). With the ladder characterised at 0.3 V the
+stay at 0.142 and 0.167 V on the schematic (sign-off run of commit 289d914). With the ladder characterised at 0.3 V the
 range switches already conduct, which they never do on a rail that starts from 0 V. The
 agreement row is judged at the low range only, and vout_high at the hot corners is out of
 reach either way, so this is recorded and not mended; a model whose diode parameters follow
 the rail level during its own start would remove it. At fs_cold in the high range the
 search's outputs scattered by about 20 mV about a level near 0.82 V and never met their 2 %
-tolerance in eight levels, which stopped rect; the search now keeps its closest level.
+tolerance in eight levels, which stopped rect in `make sweep`; the search now keeps its
+closest level, and that one model run of the sweep was repeated with the same command.
 In the sign-off run the code_sweep bench at ff_hot in the high range stopped because the
 transistor output at code 1, started at the model's node levels for that upper level, was
 still moving after 120 us; code_choice_high is a stretch row, so it is printed as not
