@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from measure import amplitude, decks, inplace, settle, spice, trim, waveform  # noqa: E402
+from measure import amplitude, decks, inplace, settle, spice, stress, trim, waveform  # noqa: E402
 from measure.log import reporter  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,6 +33,9 @@ LOADED_STOP_US = 60.0
 # only the peak and READY, with no settled output or efficiency.
 LIMIT_VPK = 0.5
 LIMIT_STOP_US = 20.0
+
+# Off level that a native switch needs to stay off at 70 C
+OFF_TARGET = -0.25
 
 
 say, fail = reporter("rect")
@@ -127,12 +130,24 @@ def source_for_pin(conditions, code):
     return conditions["vpk"] / gain
 
 
+def stress_devices(conditions, code):
+    """Kit MOS devices of the whole IP and its load, for the stress check of the 1 V runs."""
+    setup = conditions["setup"]
+    cells = [Path(setup["netlist"]).read_text(), Path(setup["top"]).read_text(), setup["inverter"]]
+    try:
+        return stress.devices(cells, decks.whole_ip(code, conditions["hirange"], conditions["iload"]))
+    except ValueError as error:
+        fail(f"stress check: {error}")
+
+
 def run_transient(conditions, code, source_amplitude, stop_us, start):
+    extra = stress.vectors(conditions["stress"]) if conditions.get("stress") else []
     deck = decks.transient(conditions["setup"], code, conditions["hirange"], conditions["iload"], source_amplitude,
-                           stop_us, start)
+                           stop_us, start, extra)
     ngspice(conditions, "transient", deck)
-    columns = ["v(src)", "v(rfin)", "v(vout)", "v(ready)", "v(xdut.rf)"] + decks.bank_columns()
-    return waveform.read_table(conditions["dir"] / "transient.txt", columns)
+    columns = (["v(src)", "v(rfin)", "v(vout)", "v(ready)", "v(xdut.rf)", decks.OFF_NODE] + decks.bank_columns()
+               + decks.selector_columns())
+    return waveform.read_table(conditions["dir"] / "transient.txt", columns + [v for v in extra if v not in columns])
 
 
 def on_target(conditions, code, stop_us, start, source_amplitude=None):
@@ -200,10 +215,49 @@ def settled_level(table):
     return waveform.mean_over(t, table["v(vout)"], stop - AVERAGE_CYCLES * PERIOD, stop)
 
 
-def bank_power(table):
-    """Real power that the range pump capacitors carry from the RF rail into the range bank."""
-    current = -sum(table[column] for column in decks.bank_columns())
+def carried_power(table, columns):
+    """Real power that a set of capacitors carries from the RF rail."""
+    current = -sum(table[column] for column in columns)
     return waveform.average_power(table["time"], table["v(xdut.rf)"], current, PERIOD, AVERAGE_CYCLES)
+
+
+def selector_power(conditions, code, level, off):
+    """Power that range select takes from the rail at the settled output, from a run of its own."""
+    text = ngspice(conditions, "selector_draw", decks.selector_draw(conditions["setup"], code, conditions["hirange"],
+                                                                     level, off))
+    try:
+        draw = spice.echoed(text, "selector_draw")
+    except spice.SpiceError as error:
+        fail(str(error))
+    return level * draw
+
+
+def report_off_level(startup, table):
+    """Off level over the settled run's last cycles, and when the start first reached the level
+    that keeps natives off."""
+    t = table["time"]
+    stop = float(t[-1])
+    level = waveform.mean_over(t, table[decks.OFF_NODE], stop - AVERAGE_CYCLES * PERIOD, stop)
+    print(f"off_level = {level:.4g}")
+    t, off = startup["time"], startup[decks.OFF_NODE]
+    below = np.nonzero(off <= OFF_TARGET)[0]
+    if below.size:
+        print(f"off_time = {(float(t[below[0]]) - float(t[0])) * 1e6:.4g}")
+    else:
+        say(f"the off level never reached {OFF_TARGET} V")
+    return level
+
+
+def report_stress(conditions, table):
+    try:
+        found = stress.worst(table, conditions["stress"])
+    except ValueError as error:
+        fail(f"stress check: {error}")
+    for name in ("pair", "body", "body_any"):
+        worst = found[name]
+        print(f"stress_{name} = {worst['volts']:.4g}")
+        say(f"stress_{name}: {worst['volts']:.3f} V, {worst['device']} {worst['terminals']} at "
+            f"{worst['time'] * 1e6:.2f} us")
 
 
 def report(conditions, code, startup, table, peak, record):
@@ -221,7 +275,9 @@ def report(conditions, code, startup, table, peak, record):
         print(f"t_ready = {(timing['t_ready'] - float(t[0])) * 1e6:.4g}")
     else:
         say("READY is not asserted at the end of the run")
+    off = report_off_level(startup, table)
     if conditions["limit"]:
+        report_stress(conditions, startup)
         return None
 
     # Settled output and power
@@ -230,12 +286,18 @@ def report(conditions, code, startup, table, peak, record):
     current = (table["v(src)"] - table["v(rfin)"]) / decks.SOURCE_OHMS
     input_power = waveform.average_power(t, table["v(rfin)"], current, PERIOD, AVERAGE_CYCLES)
     efficiency = waveform.efficiency_percent(level * conditions["iload"], input_power)
-    bank = bank_power(table)
+    rail = selector_power(conditions, code, level, off)
+    rectifier = carried_power(table, decks.selector_columns())
+    bank = carried_power(table, decks.bank_columns()) + rectifier + rail
     print(f"vout = {level:.5g}")
     print(f"efficiency = {efficiency:.4g}")
     print(f"input_power_uw = {input_power * 1e6:.5g}")
     print(f"bank_power_uw = {bank * 1e6:.4g}")
-    record.update(vout=level, efficiency=efficiency, input_power=input_power, bank_power=bank)
+    print(f"select_power_nw = {(rectifier + rail) * 1e9:.4g}")
+    say(f"range select takes {rail * 1e9:.3g} nW from the rail and {rectifier * 1e9:.3g} nW from the carrier; "
+        f"the range bank {(bank - rail - rectifier) * 1e9:.3g} nW from the carrier")
+    record.update(vout=level, efficiency=efficiency, input_power=input_power, bank_power=bank, off_level=off,
+                  select_rail_power=rail, select_carrier_power=rectifier)
     return level
 
 
@@ -286,6 +348,8 @@ def main():
             record["diodes"] = report_diodes(conditions, chosen["tables"][code], chosen["level"])
 
     # Whole IP on the schematic
+    if conditions["limit"]:
+        conditions["stress"] = stress_devices(conditions, code)
     say("figures below are from the schematic")
     record["origin"] = "schematic"
     startup, table, peak = simulate(conditions, code, result["nodes"] if result else None)

@@ -9,6 +9,8 @@ CARRIER = 10e6
 SOURCE_OHMS = 50.0
 OUTPUT_SIDE_UM = 100
 RANGE_CAPACITORS = ["xcr1", "xcr2", "xcr3", "xcr4"]
+SELECTOR_CAPACITORS = ["xcc1", "xcc2", "xcc3"]
+OFF_NODE = "v(xdut.xsel.off)"
 DIODE_LINE = re.compile(r"^(XD(\d)(B|G\d|R))\s", re.IGNORECASE)
 
 
@@ -38,6 +40,24 @@ def pins(code, hirange, supply):
     ties = [supply if (code >> bit) & 1 else "0" for bit in range(3)]
     ties.append(supply if hirange else "0")
     return " ".join(ties)
+
+
+LINES = "B0 B1 B2 BN0 BN1 BN2 R RN RNP"
+
+
+def multiplier_lines(suffix=""):
+    """Line nets of a multiplier copy, as range select drives them."""
+    return " ".join(f"{line}{suffix}" for line in LINES.split())
+
+
+def selector(name, code, hirange, supply, off, suffix=""):
+    """Range select on a DC rail with its off level held, since its rectifier needs the carrier."""
+    lines = " ".join(f"{line}{suffix}" for line in LINES.split())
+    return [
+        f"V{name}RF {name}RF 0 0",
+        f"X{name} {pins(code, hirange, supply)} {name}RF {supply} 0 {lines} range_select",
+        f"V{name}OFF x{name.lower()}.off 0 {off:.4f}",
+    ]
 
 
 def whole_ip(code, hirange, iload):
@@ -80,21 +100,59 @@ def model_levels(nodes):
     return levels
 
 
-def transient(setup, code, hirange, iload, source_amplitude, stop_us, start=None):
-    """Whole IP from empty capacitors, or from a warm start: an output level, or levels by node."""
+def transient(setup, code, hirange, iload, source_amplitude, stop_us, start=None, extra=()):
+    """Whole IP from empty capacitors, or from a warm start: an output level, or levels by node.
+
+    extra names further vectors to save and write, such as the nodes of a stress check.
+    """
     deck = [prelude(setup, "whole IP transient")]
     deck += whole_ip(code, hirange, iload)
     deck.append(f"VSRC SRC 0 DC 0 SIN(0 {source_amplitude:.6g} {CARRIER:g})")
     if start is not None:
         levels = start if isinstance(start, dict) else start_levels(start)
         deck.append(".ic " + " ".join(f"v({node})={level:.4f}" for node, level in levels.items()))
-    bank = " ".join(f"@c.xdut.xmult.{name}.c1[i]" for name in RANGE_CAPACITORS)
+    vectors = " ".join(["v(src) v(rfin) v(vout) v(ready) v(xdut.rf)", OFF_NODE] + bank_columns() + selector_columns()
+                       + [vector for vector in extra if vector not in ("v(vout)", "v(ready)", "v(rfin)", OFF_NODE)])
     deck += [
         ".options method=gear",
         ".control",
-        f"save v(src) v(rfin) v(vout) v(ready) v(xdut.rf) {bank}",
+        f"save {vectors}",
         f"tran 1n {stop_us}u 0 2n uic",
-        f"wrdata transient.txt v(src) v(rfin) v(vout) v(ready) v(xdut.rf) {bank}",
+        f"wrdata transient.txt {vectors}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+def off_level(setup, code, hirange, vout, vpk, stop_us=30, window_us=5):
+    """Range select alone on a held rail with the carrier on its RF port, for its off level."""
+    deck = [prelude(setup, "off level of range select")]
+    deck += [
+        f"VRAIL VOUT 0 {vout:.4f}",
+        f"VRF RF 0 DC 0 SIN(0 {vpk:.6g} {CARRIER:g})",
+        f"XSEL {pins(code, hirange, 'VOUT')} RF VOUT 0 {LINES} range_select",
+        ".control",
+        "save v(xsel.off)",
+        f"tran 2n {stop_us}u 0 2n uic",
+        f"meas tran off_value avg v(xsel.off) from={stop_us - window_us}u to={stop_us}u",
+        "echo off_level $&off_value",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(deck) + "\n"
+
+
+def selector_draw(setup, code, hirange, vout, off, stop_us=20, window_us=5):
+    """Current that range select takes from a held rail with its off level held, from a transient."""
+    deck = [prelude(setup, "range select draw from the rail")]
+    deck += [f"VRAIL VOUT 0 {vout:.4f}"] + selector("SEL", code, hirange, "VOUT", off) + [
+        ".control",
+        "save i(vrail)",
+        f"tran 10n {stop_us}u 0 10n uic",
+        "let draw = -i(vrail)",
+        f"meas tran draw_value avg draw from={stop_us - window_us}u to={stop_us}u",
+        "echo selector_draw $&draw_value",
         ".endc",
         ".end",
     ]
@@ -102,7 +160,13 @@ def transient(setup, code, hirange, iload, source_amplitude, stop_us, start=None
 
 
 def bank_columns():
+    """Currents of the capacitors that carry the carrier into the range bank."""
     return [f"@c.xdut.xmult.{name}.c1[i]" for name in RANGE_CAPACITORS]
+
+
+def selector_columns():
+    """Currents of the capacitors that carry the carrier into the off level's rectifier."""
+    return [f"@c.xdut.xsel.{name}.c1[i]" for name in SELECTOR_CAPACITORS]
 
 
 def input_gain(setup, code, hirange, iload):
@@ -170,7 +234,7 @@ def single_devices(number, devices):
     return lines
 
 
-def characterise(setup, code, hirange, vout, devices, sweep):
+def characterise(setup, code, hirange, vout, devices, sweep, off):
     """I-V of each diode in place, and of the same devices on their own at the same levels.
 
     Every ladder node of a multiplier copy is forced so that only its diode is biased,
@@ -183,13 +247,13 @@ def characterise(setup, code, hirange, vout, devices, sweep):
     low, high, step = sweep
     lines = [prelude(setup, "in-place diode characterisation")]
     lines.append(f"VSEL SEL 0 {vout}")
-    lines.append(f"XSEL {pins(code, hirange, 'SEL')} SEL 0 B0 B1 B2 BN0 BN1 BN2 R RN range_select")
+    lines += selector("SEL", code, hirange, "SEL", off)
     lines.append("VSWEEP SWEEP 0 0")
     inplace_columns, single_columns = {}, {}
     for number in inplace.DIODES:
         lines.append(f"VRF{number} RF{number} 0 0")
         lines.append(f"XM{number} RF{number} D{number}N4 0 D{number}N1 D{number}N2 D{number}N3 "
-                     "B0 B1 B2 BN0 BN1 BN2 R RN multiplier")
+                     f"{multiplier_lines()} multiplier")
         anode, cathode = inplace.terminals(number)
         nodes = inplace.plan(number, vout)
         for node, (level, slope) in nodes.items():
@@ -224,7 +288,7 @@ def characterise(setup, code, hirange, vout, devices, sweep):
     return "\n".join(lines) + "\n", inplace_columns, single_columns
 
 
-def stray(setup, codes, hirange, vout):
+def stray(setup, codes, hirange, vout, off):
     """Small-signal capacitances of the ladder nodes at the carrier, one multiplier a code.
 
     Every node sits at its level for output vout. Three AC runs drive in turn the pump
@@ -235,10 +299,9 @@ def stray(setup, codes, hirange, vout):
     lines = [prelude(setup, "ladder capacitance at the carrier")]
     lines.append(f"VSEL SEL 0 {vout}")
     for copy, code in enumerate(codes):
-        lines.append(f"XSEL{copy} {pins(code, hirange, 'SEL')} SEL 0 B0{copy} B1{copy} B2{copy} BN0{copy} BN1{copy} "
-                     f"BN2{copy} R{copy} RN{copy} range_select")
-        lines.append(f"XM{copy} RF{copy} O{copy} 0 N1{copy} N2{copy} N3{copy} B0{copy} B1{copy} B2{copy} BN0{copy} "
-                     f"BN1{copy} BN2{copy} R{copy} RN{copy} multiplier")
+        lines += selector(f"SEL{copy}", code, hirange, "SEL", off, suffix=str(copy))
+        lines.append(f"XM{copy} RF{copy} O{copy} 0 N1{copy} N2{copy} N3{copy} "
+                     f"{multiplier_lines(str(copy))} multiplier")
         lines.append(f"XLIM{copy} O{copy} 0 limiter")
         lines.append(f"XDET{copy} O{copy} 0 READY{copy} detector")
         lines.append(f"XLOAD{copy} READY{copy} 0 0 O{copy} O{copy} READY_B{copy} sky130_fd_sc_hd__inv_1")
@@ -287,7 +350,7 @@ def detector_bench(setup, path):
     return "\n".join([prelude(setup, lines[0])] + body) + "\n"
 
 
-def idle_table(setup, code, hirange, top=1.9, step=0.05):
+def idle_table(setup, code, hirange, off, top=1.9, step=0.05):
     """Current that the rail's own loads draw from a forced output, swept up from 0 V."""
     lines = [prelude(setup, "rail current of limiter, detector and range select")]
     lines += [
@@ -296,7 +359,7 @@ def idle_table(setup, code, hirange, top=1.9, step=0.05):
         "XDET VOUT 0 READY detector",
         "XLOAD READY 0 0 VOUT VOUT READY_B sky130_fd_sc_hd__inv_1",
         "CW_READY_B READY_B 0 2f",
-        f"XSEL {pins(code, hirange, 'VOUT')} VOUT 0 B0 B1 B2 BN0 BN1 BN2 R RN range_select",
+    ] + selector("SEL", code, hirange, "VOUT", off) + [
         f".dc VRAIL 0 {top} {step}",
         ".control",
         "run",

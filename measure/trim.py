@@ -70,12 +70,27 @@ class Trim:
         self.say = say
         self.vpk, self.iload = RULE[hirange]
         self.netlist_text = Path(setup["netlist"]).read_text()
+        self.off = None
 
     def ngspice(self, name, deck):
         try:
             return spice.run(self.folder, name, deck)
         except spice.SpiceError as error:
             raise TrimError(str(error)) from None
+
+    # Off level of the switch lines
+    def off_level(self, level):
+        """Off level that range select makes from the rule's carrier, held in the DC runs below."""
+        if self.off is None:
+            text = self.ngspice("off_level", decks.off_level(self.setup, 7, self.hirange, level, self.vpk))
+            try:
+                self.off = spice.echoed(text, "off_level")
+            except spice.SpiceError as error:
+                raise TrimError(str(error)) from None
+            if not -1.0 < self.off < 0:
+                raise TrimError(f"range select's off level is {self.off:.4f} V, not below ground")
+            self.say(f"trim: off level {self.off:.4f} V with the rail at {level:.3f} V")
+        return self.off
 
     # Detector and rail loads
     def detector(self):
@@ -93,13 +108,13 @@ class Trim:
         return values["rise"], values["fall_slow"]
 
     def idle(self, code):
-        self.ngspice("idle_table", decks.idle_table(self.setup, code, self.hirange))
+        self.ngspice("idle_table", decks.idle_table(self.setup, code, self.hirange, self.off_level(START_LEVEL[self.hirange])))
         table = waveform.read_table(self.folder / "idle.txt", ["rail_current"])
         return list(zip(table[next(iter(table))].tolist(), table["rail_current"].tolist()))
 
     # Ladder capacitances at the carrier
     def capacitances(self, level):
-        text = self.ngspice("capacitance", decks.stray(self.setup, list(CODES), self.hirange, level))
+        text = self.ngspice("capacitance", decks.stray(self.setup, list(CODES), self.hirange, level, self.off_level(level)))
         values = echoed_table(text, r"(node|pump)_\d_\w+")
         result = {}
         for code in CODES:
@@ -119,7 +134,7 @@ class Trim:
     def characterise(self, code, level):
         devices = decks.diode_devices(self.netlist_text, code, self.hirange)
         deck, inplace_columns, single_columns = decks.characterise(
-            self.setup, code, self.hirange, level, devices, sweep_for(self.vpk))
+            self.setup, code, self.hirange, level, devices, sweep_for(self.vpk), self.off_level(level))
         name = f"characterise_code{code}"
         self.ngspice(name, deck.replace("characterise.txt", f"{name}.txt"))
         names = [c for n in inplace.DIODES for c in inplace_columns[n]] + list(single_columns.values())
@@ -174,12 +189,20 @@ class Trim:
 
     @staticmethod
     def next_level(tried, found):
-        """Secant step on the model's output less the level; a plain step from the first level."""
+        """Secant step on the model's output less the level; a plain step from the first level.
+
+        Until the level is bracketed the secant step goes at most twice the plain step: at tt in
+        the high range an unbounded step went from 0.80 V to 1.75 V, where the limiter's shunt
+        turned the output's capacitance at the carrier negative.
+        """
         if len(tried) >= 2:
             (older, older_gap), (newer, newer_gap) = tried[-2], tried[-1]
             if newer_gap != older_gap:
                 step = newer - newer_gap * (newer - older) / (newer_gap - older_gap)
                 if LOWEST_LEVEL <= step <= 2.0:
+                    if newer_gap * older_gap > 0:
+                        bound = newer + 2 * newer_gap
+                        step = min(step, bound) if newer_gap > 0 else max(step, bound)
                     return step
         return max(found, LOWEST_LEVEL)
 
@@ -207,12 +230,8 @@ class Trim:
             state["rounds"] += 1
             fits = {}
             for code in tables:
-                try:
-                    fits[code] = [model.fit_swing(tables[code]["drop"], tables[code]["inplace"][d], self.temp_c,
-                                                  *points[code][d - 1], fallback=self.forward_ideality(tables[code], d))
-                                  for d in inplace.DIODES]
-                except ValueError as error:
-                    raise TrimError(f"code {code}: {error}") from None
+                fits[code] = [self.fit(tables[code], d, points[code][d - 1], state["rounds"] == 1, code)
+                              for d in inplace.DIODES]
             path = self.folder / "model_parameters.txt"
             path.write_text(self.parameter_text(fits, state["capacitance"], rise, fall, idle))
             for code in tables:
@@ -227,6 +246,26 @@ class Trim:
                 points[code] = [tuple(weight * f + (1 - weight) * p for f, p in zip(new, old))
                                 for new, old in zip(found, points[code])]
         return results, fits, path
+
+    def fit(self, table, number, point, first, code):
+        """I_S and n of one diode at its operating point.
+
+        The first round's points are a guess of equal reverse drops. At ff_hot a wide code's
+        natives conduct so much in reverse there that no forward law gives the mean, so that
+        round falls back on the forward region; the model's own points are fitted as found.
+        """
+        try:
+            return model.fit_swing(table["drop"], table["inplace"][number], self.temp_c, *point,
+                                   fallback=self.forward_ideality(table, number))
+        except ValueError as error:
+            if not first:
+                raise TrimError(f"code {code}: {error}") from None
+            try:
+                found = forward_fit(table["drop"], table["inplace"][number], self.temp_c)
+            except ValueError:
+                raise TrimError(f"code {code}: {error}") from None
+            self.say(f"trim: code {code}, diode {number}: {error}; the first round takes the forward region's fit")
+            return found
 
     def forward_ideality(self, table, number):
         """n of the forward region, or None where it cannot be fitted."""

@@ -8,7 +8,7 @@ NETLIST = """* cells
 .subckt rf_coupling RFIN RF GND
 XD1B X X Y GND sky130_fd_pr__nfet_03v3_nvt w=9 l=0.9
 .ends rf_coupling
-.subckt multiplier RF VOUT GND N1 N2 N3 B0 B1 B2 BN0 BN1 BN2 R RN
+.subckt multiplier RF VOUT GND N1 N2 N3 B0 B1 B2 BN0 BN1 BN2 R RN RNP
 XD1B GND GND A1 GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
 XD1G0 D1G0 D1G0 A1 GND sky130_fd_pr__nfet_03v3_nvt w=1 l=0.9 nf=1
 XS1G0 D1G0 B0 GND GND sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 nf=1
@@ -76,18 +76,21 @@ def test_start_levels_put_stage_and_pump_nodes_in_order():
 def test_characterise_meters_each_cathode_and_each_single_device():
     setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
     devices = decks.diode_devices(NETLIST, 7, 1)
-    deck, inplace_columns, single_columns = decks.characterise(setup, 7, 1, 0.72, devices, (-0.4, 0.15, 0.005))
+    deck, inplace_columns, single_columns = decks.characterise(setup, 7, 1, 0.72, devices, (-0.4, 0.15, 0.005), -0.31)
     assert len(inplace_columns[1]) == 2 and len(inplace_columns[2]) == 1
     assert single_columns[8] == "i(vsk8)"
     assert "XALONE1R SA1 SA1 SK1 0 " in deck
     assert "EFSK1 " not in deck and "ESK1 FSK1 0 VALUE={0.0000 + -1 * V(SWEEP)}" in deck
     assert ".dc VSWEEP -0.4 0.15 0.005" in deck
+    assert "XSEL SEL SEL SEL SEL SELRF SEL 0 B0 B1 B2 BN0 BN1 BN2 R RN RNP range_select" in deck
+    assert "D1N2 D1N3 B0 B1 B2 BN0 BN1 BN2 R RN RNP multiplier" in deck
+    assert "VSELOFF sel.off 0 -0.3100" not in deck and "VSELOFF xsel.off 0 -0.3100" in deck
 
 
 def test_characterise_holds_the_range_pump_nodes_still_at_the_low_range():
     setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
     devices = decks.diode_devices(NETLIST, 7, 0)
-    deck, inplace_columns, _ = decks.characterise(setup, 7, 0, 0.72, devices, (-0.5, 0.3, 0.005))
+    deck, inplace_columns, _ = decks.characterise(setup, 7, 0, 0.72, devices, (-0.5, 0.3, 0.005), -0.31)
     assert len(inplace_columns[1]) == 1 and inplace_columns[1] == ["i(vm1a10)"]
     assert "EF1a11 F1a11 0 VALUE={0.0000 + 0 * V(SWEEP)}" in deck
     assert "EF1a10 F1a10 0 VALUE={0.0000 + -1 * V(SWEEP)}" in deck
@@ -105,12 +108,15 @@ def test_model_levels_map_the_ladder_nodes_in_order():
 
 def test_stray_deck_drives_each_node_set_in_turn():
     setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
-    low = decks.stray(setup, [0, 5], 0, 0.72)
+    low = decks.stray(setup, [0, 5], 0, 0.72, -0.28)
     assert "VA2C1 xm1.a2 0 DC 0.2700 AC 1" in low and "VR2C1 xm1.ar2 0 DC 0.2700 AC 0" in low
     assert "VN4C0 O0 0 DC 0.7200 AC 0" in low
+    assert "XSEL1 SEL 0 SEL 0 SEL1RF SEL 0 B01 B11 B21 BN01 BN11 BN21 R1 RN1 RNP1 range_select" in low
+    assert "N31 B01 B11 B21 BN01 BN11 BN21 R1 RN1 RNP1 multiplier" in low
+    assert "VSEL1OFF xsel1.off 0 -0.2800" in low and "VSEL0OFF xsel0.off 0 -0.2800" in low
     assert "echo node_1_a4 $&a4c1" in low and "echo pump_0_3 $&p3c0" in low and "echo node_0_n4 $&n4c0" in low
     assert low.index("echo node_0_a1") < low.index("alter @vn1c0[acmag] = 1") < low.index("echo node_0_n1")
-    high = decks.stray(setup, [7], 1, 1.0)
+    high = decks.stray(setup, [7], 1, 1.0, -0.28)
     assert "VR1C0 xm0.ar1 0 DC 0.1250 AC 1" in high and "i(va1c0) + i(vr1c0)" in high
 
 
@@ -125,5 +131,14 @@ def test_detector_bench_runs_under_the_prelude_without_its_includes(tmp_path):
 
 def test_idle_deck_sweeps_the_rail_with_the_select_on_it():
     setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
-    idle = decks.idle_table(setup, 7, 0)
-    assert ".dc VRAIL 0 1.9 0.05" in idle and "XSEL VOUT VOUT VOUT 0 VOUT 0 " in idle
+    idle = decks.idle_table(setup, 7, 0, -0.33)
+    assert ".dc VRAIL 0 1.9 0.05" in idle and "XSEL VOUT VOUT VOUT 0 SELRF VOUT 0 " in idle
+    assert "VSELOFF xsel.off 0 -0.3300" in idle and "VSELRF SELRF 0 0" in idle
+
+
+def test_off_level_deck_drives_the_selector_from_the_carrier():
+    setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
+    deck = decks.off_level(setup, 5, 1, 0.45, 0.3)
+    assert "VRAIL VOUT 0 0.4500" in deck and "VRF RF 0 DC 0 SIN(0 0.3 1e+07)" in deck
+    assert "XSEL VOUT 0 VOUT VOUT RF VOUT 0 B0 B1 B2 BN0 BN1 BN2 R RN RNP range_select" in deck
+    assert "meas tran off_value avg v(xsel.off) from=25u to=30u" in deck and "echo off_level $&off_value" in deck

@@ -1,5 +1,6 @@
 """Trim rule helper tests"""
 
+import numpy as np
 import pytest
 
 from measure import neighbours, trim
@@ -22,6 +23,15 @@ def test_next_level_takes_the_model_output_first_then_the_secant():
 def test_next_level_falls_back_on_a_flat_or_wild_secant():
     assert trim.Trim.next_level([(0.72, -0.1), (0.6, -0.1)], 0.5) == 0.5
     assert trim.Trim.next_level([(0.72, -0.1), (0.7, -0.0999)], 0.6) == 0.6
+
+
+def test_next_level_goes_at_most_twice_the_plain_step_until_bracketed():
+    # The high range at tt: 0.30 V gave 0.7957 V and 0.7957 V gave 1.1216 V
+    tried = [(0.3, 0.4957), (0.7957, 0.3259)]
+    assert trim.Trim.next_level(tried, 1.1216) == pytest.approx(0.7957 + 2 * 0.3259)
+    assert trim.Trim.next_level([(1.2, -0.1), (1.1, -0.08)], 1.02) == pytest.approx(1.1 - 2 * 0.08)
+    # Once bracketed the secant step stands
+    assert trim.Trim.next_level([(0.3, 0.2), (1.0, -0.2)], 0.8) == pytest.approx(0.65)
 
 
 def test_echoed_table_reads_values_and_refuses_garbled_ones():
@@ -67,3 +77,27 @@ def test_neighbours_refuse_a_code_out_of_range_or_not_simulated():
         neighbours.next_code(8, {})
     with pytest.raises(ValueError):
         neighbours.code_error(2, {3: 0.7})
+
+
+def leaky_diode_table():
+    drop = np.linspace(-0.5, 0.3, 161)
+    # forward law plus a reverse conduction that no forward law gives
+    current = 1e-6 * (np.exp(drop / (1.5 * 0.0295)) - 1) + 4e-4 * np.minimum(drop, 0)
+    return {"drop": drop, "inplace": {1: current}}
+
+
+def bare_trim():
+    rule = object.__new__(trim.Trim)
+    rule.temp_c = 70.0
+    rule.said = []
+    rule.say = rule.said.append
+    return rule
+
+
+def test_first_round_falls_back_on_the_forward_fit_and_later_rounds_refuse():
+    rule, table = bare_trim(), leaky_diode_table()
+    saturation, ideality = rule.fit(table, 1, (-0.04, 0.2), True, 7)
+    assert saturation == pytest.approx(1e-6, rel=0.2) and ideality == pytest.approx(1.5, rel=0.1)
+    assert "first round" in rule.said[-1]
+    with pytest.raises(trim.TrimError):
+        rule.fit(table, 1, (-0.04, 0.2), False, 7)

@@ -9,6 +9,7 @@
 | model/equal_diodes.txt | model parameters of eight equal diodes on 10 nF, four diode sets in both ranges, for the sine law's known answers | written by hand |
 | model/ladder.txt | model parameters of eight equal diodes on 20 pF, for the hysteresis ramp and the start from empty | written by hand |
 | model/garbled.txt, model/missing_diode.txt | parameter files with a line short of a field and with a diode left out | written by hand |
+| stress_pair.txt | terminal levels of one NMOS and one PMOS at three time points in ngspice's wrdata layout, with a known worst pair and forward body bias | written by hand |
 
 The three start-ups are schematic runs of the whole IP, cut to every nth row so that each
 file stays near 100 kB.
