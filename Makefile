@@ -4,7 +4,7 @@ CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
 FIRST := --at vpk=0.2 --at iload=1e-6 --at hirange=0
 JOBS ?= 8
 
-.PHONY: test check first spread sweep crossings feasibility clean
+.PHONY: test check first spread sweep crossings feasibility losses brownout clean
 
 # Unit tests of the project's own measurements
 test:
@@ -76,6 +76,24 @@ feasibility:
 	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_CHECK_SCALES) --at cpump=$(FEASIBILITY_PUMPS) --at unshared=1 -j $(JOBS) --out build/feasibility-unshared > build/feasibility-unshared.log 2>&1
 	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_HIGH_SCALES) --at cpump=$(FEASIBILITY_HIGH_PUMP) --at vpk=0.3 --at iload=1e-5 -j $(JOBS) --out build/feasibility-high > build/feasibility-high.log 2>&1
 	python3 tools/feasibility_table.py --low build/feasibility-low --scales $(FEASIBILITY_SCALES) --pumps $(FEASIBILITY_PUMPS) --unshared build/feasibility-unshared --unshared-scales $(FEASIBILITY_CHECK_SCALES) --high build/feasibility-high --high-scales $(FEASIBILITY_HIGH_SCALES) --high-pump $(FEASIBILITY_HIGH_PUMP) --output results/feasibility.md --command "make feasibility"
+
+# Losses of the first condition at ss_cold against the ideal ladder at the same width and pumps
+LOSS_SCALE := 24.8
+LOSS_PUMP := 20
+losses:
+	mkdir -p build results
+	-signoff sim $(CONFIG) rect --corner ss_cold $(FIRST) --out build/losses/rect > build/losses-rect.log 2>&1
+	signoff sim $(CONFIG) feasibility --corner ss_cold --at scale=$(LOSS_SCALE) --at cpump=$(LOSS_PUMP) --out build/losses/ideal > build/losses-ideal.log 2>&1
+	-signoff sim $(CONFIG) switch_drop --corner ss_cold --out build/losses/drop > build/losses-drop.log 2>&1
+	python3 tools/loss_table.py build/losses/rect build/losses/ideal build/losses/drop results/losses.md "make losses"
+
+# A brown-out dip below the release level at sf_hot, for the record
+# signoff sim exits non-zero here since the bench has no rows; the record's generator fails on
+# any missing figure instead.
+brownout:
+	mkdir -p build results
+	-signoff sim $(CONFIG) brownout --corner sf_hot --out build/brownout > build/brownout.log 2>&1
+	python3 tools/brownout_record.py build/brownout results/brownout.md "make brownout"
 
 clean:
 	rm -rf build
