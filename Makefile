@@ -10,9 +10,14 @@ JOBS ?= 8
 test:
 	python3 -m pytest -q tests
 
-# The tests and the sign-off of every configuration, as CI runs them
+# The tests and the sign-off of every configuration, as CI runs them. signoff 1.6c stops its
+# spec check at the locked efficiency row (signoff/pending, the tool: rows), and
+# tools/unjudged_rows.py stands in for the rows and faults that it leaves unjudged.
 check: test
-	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  signoff run $$config || exit 1; \
+	  python3 tools/unjudged_rows.py $$config build/signoff/$$(basename $$config .toml) signoff/pending || exit 1; \
+	done
 
 # The first condition at the typical corner
 first:
@@ -66,7 +71,7 @@ crossings:
 # The check runs the facts' points with unshared diffusions; the generator fails on any
 # missing or unparsed record.
 FEASIBILITY_SCALES := 1,1.2,1.4,1.7,2,2.3,2.7,3.2,4,5,6.5,8,9.4,11,13,16,19,20.5,22,24,26.9,29,32,35,38,44,52,62,72
-FEASIBILITY_PUMPS := 7,14
+FEASIBILITY_PUMPS := 7,14,20
 FEASIBILITY_CHECK_SCALES := 1.4,2.3,9.4,19,22,26.9,35,52
 FEASIBILITY_HIGH_SCALES := 4,6,9,13,19,27,40,60,90,135,200,300,450,680
 FEASIBILITY_HIGH_PUMP := 51

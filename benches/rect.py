@@ -177,10 +177,8 @@ def settled_run(conditions, code, stop_us, start, source_amplitude=None):
         if done or extension == EXTENSIONS:
             return table, peak, done, to_come * 1e3, source_amplitude
         stop_us *= 2
-        table = run_transient(conditions, code, source_amplitude, stop_us, start)
-        peak = waveform.fundamental(table["time"], table["v(rfin)"], PERIOD, AVERAGE_CYCLES)
-        if not amplitude.within(peak, conditions["vpk"], 0.01):
-            fail(f"the fundamental at RFIN moved to {peak * 1e3:.2f} mV in the longer run")
+        # The input's load moves as the rail settles, so the longer run is aimed again
+        table, peak, source_amplitude = on_target(conditions, code, stop_us, start, source_amplitude)
 
 
 def simulate(conditions, code, model_nodes):

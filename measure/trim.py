@@ -42,8 +42,12 @@ class TrimError(RuntimeError):
 
 
 def sweep_for(vpk):
-    """Forward drop of the characterisation: the carrier's whole swing with margin."""
-    return (round(-(2 * vpk + 0.1), 3), round(vpk + 0.1, 3), STEP)
+    """Forward drop of the characterisation: the carrier's whole swing with margin.
+
+    The forward side reaches 0.2 V past the peak, since a diode whose stage has little pump
+    capacitance (a stage drawn short of its capacitor) sits forward of the carrier's peak.
+    """
+    return (round(-(2 * vpk + 0.1), 3), round(vpk + 0.2, 3), STEP)
 
 
 def echoed_table(text, pattern):

@@ -190,3 +190,71 @@ def test_crossing_section_fails_without_a_measured_row(tmp_path, rows):
         write_crossing(tmp_path, rows)
     with pytest.raises(SystemExit):
         crossings_table.section(tmp_path, tmp_path / "run.log", "detector", "detector")
+
+
+# The stand-in for the rows that signoff leaves unjudged when its spec check stops
+
+import unjudged_rows  # noqa: E402
+
+TABLE_HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+
+
+def stopped_run(tmp_path, statuses, fault_status="fail", stopped=True, pending=""):
+    """A configuration of three rows and a fault, signoff's table and reports, and a pending list."""
+    (tmp_path / "limits.toml").write_text('[[spec]]\nname = "a"\nabout = "Row a"\nmin = 1\n'
+                                          '[[spec]]\nname = "b"\nmin = 1\n')
+    (tmp_path / "top.toml").write_text('include = "limits.toml"\n[[spec]]\nname = "c"\nabout = "Row | c"\nmax = 1\nstretch = true\n'
+                                       '[[fault]]\npatch = "tests/faults/f.patch"\nfails = "spec:a"\n')
+    out = tmp_path / "out"
+    (out / "spec").mkdir(parents=True)
+    (out / "faults" / "f" / "run").mkdir(parents=True)
+    rows = zip(["Row a", "b", r"Row \| c"], statuses)
+    (out / "spec" / "table.md").write_text(TABLE_HEAD + "".join(f"| {label} | >= 1 | 1 | V | tt | 1 | 1 | {status} |\n" for label, status in rows))
+    items = [{"name": "run", "status": "error" if stopped else "pass"}]
+    (out / "report.json").write_text(json.dumps({"checks": {"spec": {"items": items}}}))
+    (out / "faults" / "f" / "run" / "report.json").write_text(json.dumps({"checks": {"spec": {"items": [{"name": "a", "status": fault_status}]}}}))
+    (tmp_path / "pending").write_text(pending)
+    return [str(tmp_path / "limits.toml").replace("limits", "top"), str(out), str(tmp_path / "pending")]
+
+
+def run_unjudged(tmp_path, monkeypatch, *args, **options):
+    monkeypatch.chdir(tmp_path)
+    return unjudged_rows.main(*stopped_run(tmp_path, *args, **options))
+
+
+def test_unjudged_passes_met_and_listed_rows(tmp_path, monkeypatch):
+    assert run_unjudged(tmp_path, monkeypatch, ["met", "missed", "missed (stretch)"], pending="top:spec:b  three word reason\n") == 0
+
+
+def test_unjudged_fails_an_unlisted_miss(tmp_path, monkeypatch):
+    assert run_unjudged(tmp_path, monkeypatch, ["met", "not measured", "met"], pending="top:spec:a  listed another row\n") == 1
+
+
+def test_unjudged_fails_a_fault_that_its_row_does_not_catch(tmp_path, monkeypatch):
+    assert run_unjudged(tmp_path, monkeypatch, ["met", "met", "met"], fault_status="pass") == 1
+
+
+def test_unjudged_fails_a_fault_whose_row_misses_without_it(tmp_path, monkeypatch):
+    assert run_unjudged(tmp_path, monkeypatch, ["missed", "met", "met"], pending="top:spec:a  listed with reason\n") == 1
+
+
+def test_unjudged_stands_aside_when_signoff_judged_every_row(tmp_path, monkeypatch):
+    assert run_unjudged(tmp_path, monkeypatch, ["missed", "missed", "met"], stopped=False) == 0
+
+
+def test_unjudged_refuses_a_table_short_of_a_row(tmp_path, monkeypatch):
+    args = stopped_run(tmp_path, ["met", "met", "met"])
+    table = tmp_path / "out" / "spec" / "table.md"
+    table.write_text("\n".join(table.read_text().splitlines()[:-1]) + "\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(unjudged_rows.Unreadable):
+        unjudged_rows.main(*args)
+
+
+def test_unjudged_refuses_an_unparsed_line(tmp_path, monkeypatch):
+    args = stopped_run(tmp_path, ["met", "met", "met"])
+    table = tmp_path / "out" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| Row d | 1 |\n")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(unjudged_rows.Unreadable):
+        unjudged_rows.main(*args)

@@ -8,8 +8,8 @@ from measure import neighbours, trim
 
 def test_sweep_covers_the_carrier_swing_with_margin():
     low, high, step = trim.sweep_for(0.2)
-    assert (low, high) == (-0.5, 0.3) and step > 0
-    assert trim.sweep_for(0.3)[:2] == (-0.7, 0.4)
+    assert (low, high) == (-0.5, 0.4) and step > 0
+    assert trim.sweep_for(0.3)[:2] == (-0.7, 0.5)
 
 
 def test_next_level_takes_the_model_output_first_then_the_secant():

@@ -40,7 +40,7 @@ def bias_resistance(run):
         fail(f"no {BIAS_DEVICE} in {run / 'cells.spice'}")
     fields = line.split()
     device = " ".join([fields[0], "A", "0", "0"] + fields[4:])
-    deck = f"bias resistor\n.include {run / 'header.spice'}\nVB A 0 0.1\n{device}\n.control\nop\n" \
+    deck = f"bias resistor\n.include {(run / 'header.spice').resolve()}\nVB A 0 0.1\n{device}\n.control\nop\n" \
            "let ohms = -0.1 / i(vb)\necho \"ohms = $&ohms\"\n.endc\n.end\n"
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
