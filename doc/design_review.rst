@@ -262,6 +262,89 @@ Second review of the plan
      - startup_clean (200 mV) and startup_clean_1v (1 V) at every corner; recorded
        start-ups in tests/cases.
 
+Review after the five-corner sign-off
+-------------------------------------
+
+The whole circuit was read again after it had been signed off at the five corners with the
+model's codes, and the revised plan was read once more against the device facts. Findings
+30 to 32 and 38 concern the detector and the crossings record and come with that work; they
+stand in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 8 26 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Test or run
+   * - 27
+     - At ff_hot the low range gives the ideal ladder's figure at full width at every code,
+       because the natives gated from 0 V at N1 to N3 pass microamperes when hot, and the
+       idle bank takes about 7 uW.
+     - serious
+     - Every native switch's line swings from VOUT to an off level made from the carrier in
+       range_select. The shorts block at every corner; the switch at N1 still leaks with its
+       line at -0.25 V when hot and is listed.
+     - range_short_leak (gating) and range_switch_leak (stretch, listed) at the five
+       corners, range_switch_leak_held at ss_cold where it holds; ``make sweep`` at ff_hot
+       and sf_hot (results/sweep.md).
+   * - 28
+     - With perfect switches a base of 11 units keeps the hot corners far wider than the
+       ideal ladder's best.
+     - serious
+     - Base of 2.4 units and groups of 3.2, 6.4 and 12.8 (24.8 at code 7).
+     - vout_low_ff_hot and vout_low_sf_hot at 95 % of the ideal ladder's best with 20 pF
+       pumps (both listed, 0.593 and 0.538 V in development runs); ``make sweep``.
+   * - 29
+     - The high range at ff_hot and sf_hot stays near 0.15 V.
+     - serious
+     - A bank of 6.4 units; every switch and short at the off level.
+     - vout_high at the five corners, from empty; sf_hot now holds and joins
+       vout_high_held, ff_hot stalls at the model's code and is listed.
+   * - 33
+     - The model's high-range level at the hot corners is one the transistors never reach.
+     - minor
+     - The transistors now reach it at sf_hot and, at code 0, at ff_hot; the model's
+       high-range figure is printed beside vout_high.
+     - vout_model and model_error in the high-range rect runs (printed only).
+   * - 34
+     - An inverter from VOUT to the off level reads a GND pin as 1 while the rail is near
+       0 V, so every group and the bank switch on.
+     - serious
+     - Pins read from VOUT and GND, cross-coupled shifters, and a release detector that
+       holds every native line at OFF until the rail passes 0.02 to 0.3 V.
+     - function, vout_low and startup from empty at every corner; vout_high from empty in
+       the high range; ``make brownout`` (results/brownout.md).
+   * - 35
+     - The RANGE inverter draws 45 to 150 nA from VOUT into the off level at the cold
+       corners.
+     - serious
+     - Pull-ups sourced from the pin itself; range select's draw counted in bank_power and
+       in the model's rail current.
+     - bank_power at ss_cold and fs_cold; vout_low and efficiency there; select_power_nw
+       printed by rect (23.3 nW at ss_cold against the plan's 20 nW is listed).
+   * - 36
+     - At 1 V input 1.8 V devices see about 2.5 V and bodies are forward biased.
+     - serious
+     - Thick-oxide cascodes and natives between VOUT and the off level; a stress check in
+       rect.
+     - stress_pair and stress_body in the 1 V runs of both ranges (both listed: 2.04 V
+       across the top bank switch, 0.79 V of body bias in the first 0.1 us);
+       stress_pair_held and stress_pair_high_held keep the conditions where it holds.
+   * - 37
+     - ss_cold's efficiency cannot reach 20 % at the width fs_cold needs.
+     - serious
+     - Out of reach, as locked; each loss is tabled against the ideal ladder.
+     - efficiency at ss_cold; ``make losses`` (results/losses.md).
+   * - 39
+     - Pump, storage and range capacitors fill the 320 pF of MIM before the off level's
+       rectifier.
+     - minor
+     - Range capacitors of 43.8 pF.
+     - MIM total in the README.
+
 Model checks
 ------------
 

@@ -4,43 +4,56 @@ pico-doubler is the energy-harvesting rectifier at the front of a battery-less w
 sensor chip on SKY130. It turns a 10 MHz carrier of 200 mV peak into a supply rail of at
 least 0.70 V at a 1 uA load. Four doubler stages are fed in parallel from one RF rail, and
 each of the eight diodes is a diode-connected 3.3 V native NMOS
-(sky130_fd_pr__nfet_03v3_nvt) built as a unit array. A base group is always on, three
-binary groups follow a 3-bit width code, and a range bank with pump capacitors of its own
-serves the 10 uA range. A shunt limiter keeps the rail below 1.9 V, and a detector asserts
-READY once the rail can be used.
+(sky130_fd_pr__nfet_03v3_nvt) built as a unit array. A base of 2.4 units is always on,
+binary groups of 3.2, 6.4 and 12.8 units follow a 3-bit width code (24.8 units at code 7),
+and a range bank of 6.4 units with pump capacitors of its own joins for the 10 uA range.
+Every native switch of the groups and the bank is driven from VOUT (on) to an off level of
+about -0.45 V that range_select makes from the carrier, so that the switches block at the
+hot corners too. A shunt limiter keeps the rail below 1.9 V, and a detector asserts READY
+once the rail can be used.
 
 ```
             +-------------+   RF   +------------------------------------------+  VOUT
- RFIN ------| rf_coupling |--------| multiplier: 4 stages, D1..D8 arrays,      |----+------+---------+
- (50 ohm)   +-------------+        | low and range pump nodes, storage caps    |    |      |         |
-                                   +------------------------------------------+ +-------+ +----------+
- CODE[2:0], RANGE --> range_select --> B[2:0], BN[2:0], R, RN ------^            |limiter| | detector |--> READY
-                                                                                +-------+ +----------+
+ RFIN ------| rf_coupling |---+----| multiplier: 4 stages, D1..D8 arrays,      |----+------+---------+
+ (50 ohm)   +-------------+   |    | trim and range switches, storage caps    |    |      |         |
+                              |    +------------------------------------------+ +-------+ +----------+
+                              |                       ^                        |limiter| | detector |--> READY
+                              |                       | B[2:0], BN[2:0],       +-------+ +----------+
+                              |                       | R, RN, RNP
+                              |    +------------------+-----------------------+
+ CODE[2:0], RANGE ------------+--->| range_select: off level from RF, pin     |
+                                   | stages, level shifters, release hold     |
+                                   +------------------------------------------+
 ```
 
 Every block is transistors, simulated from the schematic with estimated wire loads, and a
 real-number SystemVerilog model of the whole IP sets the trim code. Nothing is drawn yet.
+The IP has 199 kit devices (multiplier 91, range_select 71, detector 24, limiter 11,
+rf_coupling 2 with the RF rail's metal resistor, counted from the subcircuits in cells/) and about 318 pF of MIM capacitance
+at 2 fF/um^2 (multiplier 315.2 pF, range_select 2.9 pF, limiter and detector 0.35 pF),
+inside the plan's 320 pF.
 
 ## Results
 
-Figures at the five corners from `signoff run signoff/pico_doubler.toml` on this tree (the
-CI run), from the schematic unless the row says model. The rect rows start from an empty
-output with the code that the model's trim rule picks at each corner, shown in the first
-row. At sf_hot the start from empty is still rising at 200 us, so its output and efficiency
-come from a run started at the model's node levels, and its READY figures from the start
-from empty. Detector figures are the range or the worst of 30 mismatch samples. A figure
-in bold misses its row.
+Figures at the five corners from `signoff run signoff/pico_doubler.toml` on the circuits
+of commit ae2c067 (the sign-off run, build/signoff/pico_doubler), all from the schematic
+unless the row says model. The rect rows start from an empty output with the code that
+the model's trim rule picks at each corner, shown in the first row. Detector figures are
+the range or the worst of 30 mismatch samples. A figure in bold misses its row. signoff
+1.6c stops its spec check at the locked efficiency row (see Sign-off below), so the rows
+after it are judged from signoff's own table by tools/unjudged_rows.py.
 
 | Row | Limit | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
-| code from the model, low and high range | | 6 and 7 | 7 and 7 | 0 and 0 | 7 and 7 | 0 and 0 |
+| code from the model, low and high range | | 6 and 7 | 7 and 7 | 0 and 2 | 7 and 7 | 0 and 1 |
 | function (READY at the end) | 1 | 1 | 1 | **0** | 1 | **0** |
-| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.767 | 0.790 | **0.127** | 0.711 | **0.108** |
-| vout_high, 300 mV, 10 uA (V) | at least 0.70 | 1.029 | 0.923 | **0.142** | 0.787 | **0.167** |
-| efficiency, 200 mV, 1 uA (%) | at least 20 | **5.87** | **18.72** | **0.67** | 25.16 | **0.48** |
-| vout_limit, 1 V, both ranges (V) | at most 1.90 | 1.654 | 1.755 | 1.510 | 1.715 | 1.570 |
-| startup (us) | at most 40 | 20.5 | 27.9 | **not asserted** | 20.2 | **not asserted** |
-| ready_rise (V) | 0.48 to 0.68 | 0.583 to 0.642 | 0.579 to 0.627 | 0.584 to 0.644 | 0.597 to 0.652 | 0.562 to 0.627 |
+| vout_low, 200 mV, 1 uA (V) | at least 0.70 | 0.776 | 0.794 | **0.593** | 0.713 | **0.538** |
+| vout_low_ff_hot and vout_low_sf_hot, 95 % of the ideal ladder's best (V) | at least 0.624 and 0.540 | | | **0.593** | | **0.538** |
+| vout_high, 300 mV, 10 uA (V) | at least 0.70 | 1.059 | 0.947 | **0.175** | 0.816 | 0.768 |
+| efficiency, 200 mV, 1 uA (%) | at least 20 | **6.21** | **18.97** | **6.32** | 25.20 | **3.69** |
+| vout_limit, 1 V, both ranges (V) | at most 1.90 | 1.667 | 1.770 | 1.528 | 1.728 | 1.590 |
+| startup (us) | at most 40 | 19.2 | 30.0 | **not asserted** | 26.7 | **not asserted** |
+| ready_rise (V) | 0.48 to 0.68 | 0.583 to 0.642 | 0.579 to 0.627 | 0.584 to 0.643 | 0.597 to 0.652 | 0.562 to 0.627 |
 | ready_fall, lowest (V) | at least 0.45 | 0.528 | 0.488 | 0.517 | 0.557 | 0.479 |
 | ready_hysteresis, lowest (mV) | at least 30 | 48.9 | 48.8 | 59.3 | 34.8 | 71.0 |
 | idle_current (nA) | at most 150 at tt | 98.1 | | | | |
@@ -50,49 +63,65 @@ in bold misses its row.
 | limiter_leak_0v8 (nA) | at most 10 when hot | | | 7.06 | | 5.17 |
 | startup_clean, 200 mV (false READY) | 0 | 0 | 0 | 0 | 0 | 0 |
 | startup_clean_1v, both ranges (false READY) | 0 | 0 | 0 | 0 | 0 | 0 |
-| bank_power (uW) | at most 0.1 when cold | | 0.042 | | 0.053 | |
-| range_switch_leak, printed only (nA) | at most 20 | **236** | **32** | **1632** | 10.9 | **3114** |
-| range_short_leak, printed only (nA) | at most 200 | **850** | **204** | **3043** | 83 | **4678** |
-| inplace_agreement (%) | at most 10 at tt | 6.9 | | | | |
-| vout_model, 200 mV, 1 uA (V, model) | | 0.794 | 0.800 | 0.128 | 0.722 | 0.112 |
-| model_agreement, model against schematic (mV) | at most 30 | 27.2 | 10.1 | 0.45 | 10.6 | 3.5 |
-| vout_model, 300 mV, 10 uA (V, model), printed only | | 1.108 | 0.967 | 0.924 | 0.817 | 0.792 |
-| code_choice_low, printed only (codes) | at most 1 | **2** | 0 | 0 | 0 | 0 |
-| code_choice_high, printed only (codes) | at most 1 | 0 | 0 | **no settled run** | 0 | 0 |
+| bank_power, range select included (uW) | at most 0.1 when cold | 0.108, printed only | 0.035 | 0.331, printed only | 0.034 | 0.365, printed only |
+| trim_switch_drop, code 7 (mV) | at most 1 when cold | | 0.893 | | 0.764 | |
+| bank_switch_drop, code 7 (mV) | at most 1 when cold | | **3.97** | | **4.48** | |
+| stress_pair, 1 V, both ranges (V) | at most 1.95 | 1.824 | **2.042** | 1.684 | **2.018** | 1.673 |
+| stress_body, 1 V, both ranges (V) | at most 0.3 | **0.753** | **0.789** | **0.693** | **0.785** | **0.697** |
+| range_switch_leak, printed only (nA) | at most 20 | **34.2** | 2.06 | **625** | **21.9** | **851** |
+| range_short_leak (nA) | at most 200 | 0.45 | 0.027 | 8.50 | 0.008 | 21.2 |
+| inplace_agreement (%) | at most 10 at tt | 5.0 | | | | |
+| vout_model, 200 mV, 1 uA (V, model) | | 0.798 | 0.802 | 0.607 | 0.724 | 0.566 |
+| model_agreement, model against schematic (mV) | at most 30 | 22.1 | 7.8 | 14.2 | 11.5 | 27.9 |
+| vout_model, 300 mV, 10 uA (V, model), printed only | | 1.124 | 0.985 | 0.934 | 0.852 | 0.895 |
+| code_choice_low, printed only (codes) | at most 1 | **2** | 0 | 0 | 0 | **not measured** |
+| code_choice_high, printed only (codes) | at most 1 | 0 | 0 | 1 | 0 | 1 |
+| off level, 200 mV, 1 uA (V), no row | -0.25 to -0.40 in the plan | -0.497 | -0.491 | -0.451 | -0.468 | -0.440 |
+| off level to -0.25 V, 200 mV (us), no row | at most 2 in the plan | 0.88 | **2.59** | 0.58 | **4.48** | 0.58 |
+| range select's draw, 200 mV (nW), no row | 20 in the plan | 96.8 | **23.3** | 259 | 15.8 | 364 |
 
-In the same run the model agrees with the schematic within 30 mV at the first condition at
-every corner, hot corners included, reading high by 10 to 27 mV at tt and the cold corners.
-In the high range at ff_hot and sf_hot the model settles at a level that holds itself up
-(0.92 and 0.79 V, model), which the transistors never reach from an empty output, and the
-code_sweep run at ff_hot in the high range stops because a neighbour's output does not
-settle; doc/failures.md gives both. At tt code_sweep finds the schematic's optimum two codes
-below the model's and 5 mV higher, on a flat top.
+Every native switch of the trim groups and the range bank now swings from VOUT to the off
+level, so the hot corners trim: `make sweep` (results/sweep.md, schematic, started warm)
+gives 0.589 V at code 0 falling to 0.167 V at code 7 at ff_hot, and 0.551 V at code 0
+falling to 0.124 V at code 5 at sf_hot, where the sign-off run of commit 5bea21a, before
+the off level, gave a flat 0.128 V at ff_hot at every code. The low range at the hot corners
+rose from 0.127 and 0.108 V to 0.593 and 0.538 V, and the high range at sf_hot from
+0.167 to 0.768 V, which now holds. The idle bank takes 0.33 to 0.37 uW at the hot corners,
+down from 6.7 to 7.1 uW.
 
-The cold corners and tt hold every row but efficiency, which holds at fs_cold only. An
-ideal-capacitor ladder of the kit's native (`make feasibility`, results/feasibility.md,
-kit devices with ideal capacitors) never reaches 0.70 V
-at 200 mV at ff_hot or sf_hot, and at tt its best efficiency at 0.70 V is 17.9 %, so
-those rows are out of reach with this diode. At ss_cold the trim rule takes the widest
-code, where the output still rises, and every arrangement that gives fs_cold 0.70 V has
-left ss_cold below 20 %. doc/failures.md gives the attempts, and signoff/pending, which
-CI prints, lists every open row.
+Still open, each with its attempts in doc/failures.md and its row in signoff/pending:
 
-The two leakage rows hold every node of the multiplier at its level and read the worst
-off switch of the range bank. The native switch at N1 has only the stage level as negative
-gate drive, so it leaks most. At the low range an idle island of the bank floats to where
-its leakage balances, so bank_power, which measures what the idle bank takes from the
-carrier, is the row that gates. At the high range the shorts' leakage runs around their
-diodes, and vout_high includes it.
+- vout_high at ff_hot: the model picks code 2, and from an empty output with a CODE pin at
+  VOUT the rail stalls at 0.175 V just below the release level; code 0 gives 0.844 V and
+  code 1 0.865 V started warm.
+- vout_low and function at the hot corners: the ideal ladder with 20 pF pumps peaks at
+  0.657 V (ff_hot) and 0.569 V (sf_hot), both below 0.70 V and near READY's rise;
+  the IP gives 0.593 and 0.538 V, 31 mV under the ideal ladder at the base's width.
+- efficiency, out of reach as locked except at fs_cold; results/losses.md tables each loss
+  at ss_cold against the ideal ladder.
+- the range bank's switch drop, held at 4 to 4.5 mV to keep start-up and the idle bank's
+  power; device stress at 1 V (2.04 V across the bank's PMOS at VOUT at the cold corners at
+  the low range, and forward body bias in the first 0.1 us at every corner).
+- the off level (-0.41 to -0.60 V at 200 and 300 mV, -0.46 to -0.69 V at 1 V), its time
+  at the cold corners and range select's draw at ss_cold, against the plan's figures.
 
 The unit I_S of each diode moves 71 to 557 times from fs_cold to sf_hot (`make spread`,
-results/unit_spread.md, schematic), against a trim span of 2.3, which is why the hot corners run
-far wider than their best width.
+results/unit_spread.md, schematic, made on the previous multiplier), which is why the hot
+corners' best width lies at the base while fs_cold needs code 7.
 
 Away from the five corners but inside the specification's 0 to 70 C, `make crossings`
-(results/crossings.md) finds the detector without a fall on the brown-out at sf at 0 C and
-short of hysteresis at fs at 70 C (schematic). The high range starts from 0 V at every
-cold crossing. Both detector faults are listed in
-signoff/pending and described in doc/failures.md.
+(results/crossings.md, schematic, made on the previous multiplier) finds the detector
+without a fall on the brown-out at sf at 0 C and short of hysteresis at fs at 70 C. Both
+come with the detector issue and stand in signoff/pending.
+
+### Records outside CI
+
+| Record | Run | What it shows |
+|---|---|---|
+| results/sweep.md | `make sweep`, schematic | output and efficiency at every code, five corners, both ranges; the model's code against the transistors' best |
+| results/feasibility.md | `make feasibility`, kit natives with ideal capacitors | the ideal ladder's best against width with 7, 14 and 20 pF pumps, the targets of vout_low_ff_hot and vout_low_sf_hot |
+| results/losses.md | `make losses`, schematic at ss_cold, code 7 | each loss in microwatts against the ideal ladder at the same width |
+| results/brownout.md | `make brownout`, schematic at sf_hot | a dip to ground and back: the off level stays below -0.34 V, HOLD re-holds the lines and releases them, and the rail recovers to 0.5 V in 32 us |
 
 ## Ports
 
@@ -177,7 +206,17 @@ Run the tests and the whole sign-off, as CI does:
 
     make check
 
-`make test` runs the unit tests of the project's own measurements alone. Four targets
+signoff 1.6c reads each entry of a row's out_of_reach as the file of an attempt's record.
+The locked vout_low and efficiency rows hold their records as prose, so vout_low is an
+error and the efficiency row, whose first record is longer than a file name may be, stops
+the spec check with OSError 36 after every run is made; the rows after it are not judged
+and the faults check finds no clean run to compare with. These stand in signoff/pending as
+'tool:' rows. `make check` then runs tools/unjudged_rows.py, which reads signoff's own
+status of every row from build/signoff/pico_doubler/spec/table.md and of each planted
+fault's row from the fault's own report, and fails on an unmet row that signoff/pending
+does not list or on a fault whose row does not fail under it. It judges no figure itself.
+
+`make test` runs the unit tests of the project's own measurements alone. Six targets
 remake the records in results/, outside CI:
 
 | Target | Record | Content |
@@ -186,16 +225,18 @@ remake the records in results/, outside CI:
 | `make sweep` | results/sweep.md, results/trim_codes.json | output and efficiency of the whole IP against the eight codes at the five corners in both ranges, each corner's code of highest output, and the model's code beside it |
 | `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners, and the range bank joined at RANGE 1 |
 | `make crossings` | results/crossings.md | the shortest bench of each block at ss and fs at 70 C, sf at 0 C, the high range started from 0 V when cold, and idle when hot |
+| `make losses` | results/losses.md | each loss of the first condition at ss_cold, code 7, in microwatts against the ideal ladder at the same width |
+| `make brownout` | results/brownout.md | a dip of the rail to ground and back at sf_hot, with the off level and the lines' states |
 
-On eight cores `make sweep` takes about 45 minutes, `make feasibility` and `make crossings` about 6 minutes each, and `make spread` about 2.
+`make sweep` took about 75 minutes on four jobs beside a sign-off run on the other four cores; on eight cores `make crossings` takes about 6 minutes, `make brownout` about 8 and `make spread` about 2.
 
 | Path | Content |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top cell pico_doubler |
 | model/ | the real-number model and the run that rect's trim rule drives |
-| benches/ | the rect, code_sweep and feasibility command benches and the detector, idle, limiter_loop, limiter_knee and switch_leak decks |
+| benches/ | the rect, code_sweep and feasibility command benches and the detector, idle, limiter_loop, limiter_knee, switch_leak, switch_drop and brownout decks |
 | measure/ | the benches' own measurements: diode fits, in-place bias plan, decks, settling, the trim rule and the model's runs, waveforms, amplitude |
-| tools/ | generators of the records in results/ and of the recorded test cases |
+| tools/ | generators of the records in results/ and of the recorded test cases, and unjudged_rows.py, the stand-in for the rows that signoff 1.6c leaves unjudged |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | the design review and the design failures met |

@@ -145,7 +145,8 @@ range at fs_cold, where the in-place fit of D8 with the bank joined read 1.87 ti
 low-range I_S against 1.20 expected and 57 % off the same devices alone. At 30 um and
 L = 1 um they read 1.20 and 12 %, and fs_cold's output at 300 mV and 10 uA rose from 0.783
 to 0.787 V (rect on the schematic, code 7). `make spread` now records the joined bank at
-every corner (results/unit_spread.md).
+every corner (results/unit_spread.md). The bank has since been rebuilt at 6.4 units with
+native shorts (see Range bank switches against the drop rule).
 
 ## Efficiency at ss_cold under the trim rule
 
@@ -164,11 +165,12 @@ code 7, first condition, figures at ss_cold and fs_cold):
 | 4 | 9 to 23 units | 18.97 % | 0.704 V |
 | 5 | 11 to 25 units, new detector | 18.02 % | 0.707 V |
 | 6 | 5-unit range bank, switches at an eighth | 18.67 % | 0.710 V |
-| 7 | top PMOS shorts at 30 um and L = 1 um (as built) | 18.72 % | 0.711 V |
+| 7 | top PMOS shorts at 30 um and L = 1 um | 18.72 % | 0.711 V |
+| 8 | base of 2.4 units and groups of 3.2, 6.4 and 12.8, a 6.4-unit bank, every switch at the off level (as built) | 18.97 % | 0.713 V |
 
 Every arrangement that gives fs_cold 0.70 V leaves ss_cold below 20 %: switch drops,
 wire loads, the idle bank and the detector's 50 nA take about 1.5 points of the ideal
-ladder's 20.2 % at scale 25 (attempt 7 is the sign-off run). The efficiency row at ss_cold stays listed as unmet with its
+ladder's 20.2 % at scale 25 (attempt 7 is the sign-off run of commit 5bea21a, attempt 8 development runs of rect). The efficiency row at ss_cold stays listed as unmet with its
 best figure, and efficiency_held guards fs_cold.
 
 ## The low range at the hot corners and at tt
@@ -180,9 +182,11 @@ zero bias when hot, so the forward-to-reverse ratio that rectifies the carrier c
 whatever the width. The arrays that the cold corners need are ten times wider than the
 hot corners' best width. rect on the schematic gave ff_hot 0.250 V with arrays of 1 to 8
 units (attempt 1 above), 0.093 V with 9 to 23 units (attempt 4), and 0.128 V at ff_hot
-and 0.129 V at sf_hot at the best settled code of the present arrays (`make sweep`,
-results/sweep.md). function, vout_low and startup at ff_hot and
-sf_hot, and efficiency at tt, ff_hot and sf_hot, stay listed as out of reach.
+and 0.129 V at sf_hot at the best settled code of arrays of 11 to 25 units, whose switches
+did not block when hot. With a base of 2.4 units and switches gated to the off level the
+hot corners now run near the ideal ladder's best width (see Low range at the hot corners
+against the ideal ladder). function, vout_low and startup at ff_hot and sf_hot, and
+efficiency at tt, ff_hot and sf_hot, stay listed as out of reach.
 
 ## The high range at the hot corners
 
@@ -193,8 +197,10 @@ with a 10-unit bank, and 0.42 V and 0.19 V with the 5-unit bank, while a 40-unit
 code 7 gave sf_hot 0.068 V. From empty with the recorded codes, the sign-off run gives
 0.142 V at ff_hot and 0.167 V at sf_hot (code 0 at both). Of 64 to 68 uW taken from the carrier, 33 to 41 uW went into
 the range pump capacitors. The likely cause, not yet separated by a run, is that the
-zero-gate natives that short or switch the bank conduct microamperes when hot. vout_high
-stays listed at ff_hot and sf_hot.
+zero-gate natives that short or switch the bank conduct microamperes when hot. With the
+switches and shorts gated to the off level and a bank of 6.4 units, sf_hot now gives 0.768 V
+at the model's code 1; ff_hot gives 0.84 V at code 0 but stalls from empty at the model's
+code 2 (see High range at ff_hot from empty).
 
 ## 1 V start in the high range at the hot corners
 
@@ -236,20 +242,35 @@ operation only shift the DC level of an idle island of the bank, whose one path 
 is the LVT switch at GND (1.6 pA at ss_cold), and what the idle bank costs is bank_power,
 which holds at the cold corners. At the high range the short's leakage is a real path
 around its diode; it is part of the vout_high figures, which hold at tt and the cold
-corners.
+corners. With the lines at the off level the deck holds them at -0.25 V, the upper end of
+the plan's window: the shorts then leak at most 21 nA (sf_hot) and range_short_leak gates,
+while the native switch at N1 still leaks 34 nA at tt, 22 nA at fs_cold and 0.62 to 0.85 uA
+at the hot corners (switch_leak deck at the five corners). In operation the lines sit near
+-0.44 V. range_switch_leak stays a listed stretch row, and range_switch_leak_held keeps
+ss_cold (2.1 nA), where it holds.
 
-## Sweep points at ff_hot that do not settle
+## Sweep points that do not settle
 
-In `make sweep` every run starts with the nodes at 0.6 V. At ff_hot the rail falls from
-there towards about 0.13 V so slowly that codes 0 and 1 at the low range and codes 1 to 3
-at the high range still moved by 2 to 24 mV, or had no bound on their trend, after the
-second 120 us window (rect on the schematic). rect fails such a run rather than report it,
-and results/sweep.md lists each one as unsettled and leaves it out of the choice of code.
-At ff_hot the recorded code is therefore the highest settled one (2 at the low range, 0 at
-the high range). The rows at ff_hot are out of reach at any code, so the choice moves no
-verdict; a start from a lower level at the hot corners would settle these runs. rect now
-takes the model's code, 0 at ff_hot in both ranges, and the sweep's ff_hot optimum of 2 at
-the low range is the best of the settled codes only.
+In `make sweep` every run starts with the nodes at 0.6 V. With the previous multiplier the
+rail at ff_hot fell from there towards about 0.13 V so slowly that several codes had not
+settled after the second 120 us window. With the off level the hot corners' outputs at
+their narrow codes lie near 0.6 V and settle, and the unsettled points are now the wide
+codes at the hot corners, whose rails fall from 0.6 V towards 0.1 to 0.3 V (code 5 at
+ff_hot at the low range, codes 1, 3, 6 and 7 at sf_hot at the low range, codes 2 to 4 and 7
+at sf_hot in the high range), and codes 0 and 1 at fs_cold at the low range, which still
+moved by 2 to 3 mV (results/sweep.md, rect on the schematic). rect fails such a run rather
+than report it, and results/sweep.md lists each one as unsettled and leaves it out of the
+choice of code. None of them is near the highest output of its corner.
+
+In the sign-off run the code_sweep bench's warm run of code 0 at sf_hot at the low range
+stopped because the carrier's fundamental at RFIN moved from 200.1 to 202.9 mV between the
+first window and the longer one, as the input's load moved with the rail; code_choice_low
+was therefore not measured there. rect now aims the longer run again, as it aims the first,
+instead of stopping. With that mend the same run at sf_hot (code_sweep, development run on
+the schematic) reaches its longer window and still finds no bound on the trend. The rail,
+started at the model's 0.566 V, sits near READY's rise there (0.562 to 0.627 V), which may
+move the detector's draw as it settles; that cause was not checked further. code_choice_low
+stays unmeasured at sf_hot and is listed.
 
 ## The real-number model against the schematic
 
@@ -321,3 +342,146 @@ In the sign-off run the code_sweep bench at ff_hot in the high range stopped bec
 transistor output at code 1, started at the model's node levels for that upper level, was
 still moving after 120 us; code_choice_high is a stretch row, so it is printed as not
 measured there.
+
+## Off level from the carrier
+
+The off level is made in range_select by a negative ladder on RF. A first ladder of 3.3 V
+natives gave only -0.03 V at sf_hot from 200 mV, since that native is no longer in weak
+inversion at zero bias when hot and leaks back through every stage. The 5 V native
+(sky130_fd_pr__nfet_05v0_nvt) stays in weak inversion at every corner, and with its body on
+its anode two stages gave -0.30 V at sf_hot. That was not enough: at the start every
+switch's source sits near ground, where 2 mm of native switch width gated at -0.30 V passed
+enough at sf_hot to stall the rail at 0.09 V (development runs of rect on the schematic).
+Three stages reach -0.44 V there. The clamp had the same trade: an LVT diode held the level
+at -0.26 V at the hot corners and the rail stalled at 0.07 V, so the clamp is a standard
+NMOS diode, which holds -0.75 V at 1 V input.
+
+The off level therefore lies at -0.43 to -0.50 V at 200 mV and -0.58 to -0.78 V at 1 V
+(rect, off_level), outside the plan's window of -0.25 to -0.40 V, and the lines' devices
+carry it as described in the stress note below. It reaches -0.25 V within 0.6 us at the hot
+corners and tt but takes 2.6 us at ss_cold and 4.5 us at fs_cold against the plan's 2 us,
+because the cold natives pump three 0.8 pF stages slowly. Neither figure has a row; both
+are listed in signoff/pending.
+
+## Range select's pins and lines
+
+Each pin is read by an inverter from VOUT and GND and moved into the off level's domain
+by a cross-coupled shifter whose pull-ups are sourced from the pin itself (findings 34 and
+35 of the design review). Five faults were met on the way (development runs of rect on
+the schematic):
+
+| Fault | Cause | Fix |
+|---|---|---|
+| The rail stalled at 0.37 V at sf_hot with the bank joined | LVT cascodes with their gates on GND gave no pull-up below a 0.45 V rail | thick-oxide PMOS cascodes with their gates on OFF |
+| A VOUT pin's line leaked 42 nA into OFF at fs_cold | the pin inverter's PMOS at 2 um and L = 0.35 um | 0.42 um at L = 0.5 um, 1 nA |
+| At sf_hot the rail stalled at 0.1 V after an early release | with the release at 0.017 V a GND pin's line rose on coupling before the pin could be read | a thick-oxide NMOS from X holds a GND pin's line at OFF at any rail |
+| The rail-current sweep at ff_hot found 82 to 172 uA from a 0.5 to 0.7 V rail, and the model gave 0.43 V against 0.59 V | with a VOUT pin the latch's far side rose on leakage, and the line sat at OFF against its pull-up; a transient from that state kept it for 20 us | the far side's pull-down is a thick-oxide NMOS gated by the pin, so a VOUT pin always holds it at OFF |
+| 1.98 V across the pull-up's drain and gate at tt with 1 V input | the node above an off line sank to 0.25 V above OFF with the cascode's well on its source | the cascodes' wells on VOUT |
+
+A release detector holds every native line at OFF until the rail passes 0.02 to 0.3 V,
+depending on the corner, so the rail starts on the base alone. The PMOS lines (BN0 to BN2
+and RNP) follow their pins from the start, since they swing in the VOUT domain. range
+select draws 15.8 nW at fs_cold but 23.3 nW at ss_cold against the plan's 20 nW, almost all
+of it from the carrier into the off level's ladder, and 260 to 900 nW at the hot corners,
+where the 5 V natives conduct backwards (rect, select_power_nw). Both are counted in
+bank_power; the ss_cold figure is listed.
+
+## Range bank switches against the drop rule
+
+The plan sizes every switch for at most 1 mV at its group's peak current at the cold
+corners. The trim switches meet it (switch_drop deck, 0.89 mV at ss_cold). The bank's
+switches at that rule would be 90 um at N1 and 488 um at N3. At those widths the idle
+bank's switches conducted at the start, with N1 below ground and R near it, and READY came
+at 41 us at fs_cold, and their junctions cost the idle bank 0.11 to 0.15 uW at the cold
+corners against 0.1 uW (development runs of rect on the schematic). The bank's switches are
+kept at a quarter to a third of those widths and drop 4.0 mV at ss_cold and 4.5 mV at
+fs_cold at 300 mV and 10 uA (switch_drop deck). bank_switch_drop is listed as unmet.
+
+The idle bank itself was mended by two changes. Its shorts' line RN reaches the shorts
+through 1 Mohm, so at the carrier it follows the idle islands through the shorts' gate
+capacitance instead of charging it every cycle, and the islands of D7R and D8R, which swing
+from 0.14 to 0.53 V at ss_cold, are shorted by natives. With stiff lines and LVT PMOS shorts
+at the top the idle bank took 0.15 uW at ss_cold; it now takes 0.035 uW at ss_cold and
+0.034 uW at fs_cold (rect, bank_power, range select included).
+
+## Device stress at 1 V input
+
+rect prints the worst voltage across any two terminals of a 1.8 V device and the worst
+forward body bias in the 1 V runs of both ranges. Three placements were tried (development
+runs of rect on the schematic, ss_cold and tt, code as the model picks):
+
+| Attempt | Worst pair | Worst forward body bias |
+|---|---|---|
+| Cascode wells on their sources, LVT PMOS shorts at the top of the bank | 1.98 V, the pull-up of a GND pin's shifter, drain to gate (tt) | 0.75 V, S1R (tt) |
+| Cascode wells on VOUT | 2.04 V, the LVT PMOS short K7R, source to well (ss_cold) | 0.79 V, S1R |
+| Natives for every bank short | 2.04 V, the LVT PMOS switch S8R, drain to source (ss_cold) | 0.79 V, S1R |
+
+At 1 V input the idle bank's pump node AR4 swings 2 V peak to peak, from about -0.5 V to
+above VOUT, and at the low range D8R is shorted to it, so the PMOS at VOUT that joins D8R
+sees the whole swing. A 3.3 V PMOS there would carry the high range's 10 uA only at a rail
+well above 0.7 V. The body bias is a start-up event: 0.08 us after the carrier starts, the
+off level's clamp pulls S1R's drain below ground before the rail has risen. Both rows stay
+listed in signoff/pending. In the sign-off run the pair misses only at the low range at
+ss_cold (2.042 V) and fs_cold (2.018 V), so stress_pair_held (both ranges at tt, ff_hot and
+sf_hot) and stress_pair_high_held (the high range at every corner) keep the rest.
+
+## High range at ff_hot from empty
+
+In the high range the rail starts on the base alone (2.4 units) until the release. At
+ff_hot at 300 mV and 10 uA that base reaches only about 0.10 V before the release, since the
+held bank's islands swing below their switches' sources and leak. With code 0 the rail
+passes the release at about 0.115 V and reaches 0.84 V. The model picks code 2 there (its
+outputs at codes 0 to 3 lie within 31 mV), and with any CODE pin at VOUT the rail stalls
+at 0.100 V, just short of the release, with HOLD half way. Three attempts did not move the
+stall (rect on the schematic at code 2, development runs): a release detector with a wider
+pull-up (release 28 mV lower on a slow ramp; the stall moved down with it and the lines sat
+half released), a PMOS from HOLD to REL to make the release snap (no change), and the PMOS
+switches at VOUT tied off during the start (no change). In the sign-off run of the circuits
+of commit ae2c067 the start from empty at code 2 settles at 0.175 V with READY low, and
+`make sweep`, started warm at 0.6 V, gives 0.844 V at code 0, 0.865 V at code 1 and 0.815 V
+at code 2, so the level at code 2 is one that a start from empty does not reach. vout_high
+at ff_hot stays listed with its figure.
+
+## Trim rule at the hot corners
+
+At ff_hot with the new arrays the first round's fit failed at code 7: the natives conduct
+so strongly backwards that the in-place I-V had a mean of -8.3 uA at the guessed operating
+point, which no forward law gives. The first round's points are a guess of equal reverse
+drops, so that round now falls back on the forward region's fit, and later rounds, at the
+model's own points, still refuse a bad fit. In the high range at tt the level search's
+secant step went from 0.80 to 1.75 V, where the limiter's shunt made the output's
+capacitance at the carrier negative and the trim stopped; until the level is bracketed the
+step now goes at most twice the plain step.
+
+## Low range at the hot corners against the ideal ladder
+
+The ideal ladder with 20 pF pumps peaks at 0.657 V at ff_hot (scale 4) and 0.569 V at sf_hot
+(scale 2.7), and gives 0.628 and 0.567 V at the base's 2.3 units (feasibility bench at the
+two corners, 20 pF). The IP at code 0 gives 0.593 V at ff_hot and 0.538 V at sf_hot
+(development runs of rect on the schematic), against 0.624 and 0.540 V for 95 % of the
+ladder's best. The 30 to 35 mV below the ideal ladder at the same width are the detector,
+limiter and range select on the rail, the strays of the off trim groups, and the switches.
+Both rows are listed.
+
+## Losses at ss_cold
+
+results/losses.md (`make losses`) gives each loss of the first condition at ss_cold at
+code 7 in microwatts against the ideal ladder at scale 24.8 with 20 pF pumps (finding 37).
+Of 4.19 uW in, the load takes 0.79 uW (18.97 %), against the ideal ladder's 20.29 % at the
+same width and load. The blocks on the rail and the carrier take 0.10 uW together (limiter
+and detector 0.041, range select 0.023, RF bias 0.017, idle bank 0.011, trim switch drops at
+most 0.007), and the multiplier's diodes, junctions and strays lose 0.13 uW beyond the ideal
+ladder's own 3.16 uW. Even with all of those removed the ladder gives 20.29 %, just above
+the row, and it does so at the width that fs_cold needs for its output, so the efficiency
+row at ss_cold stays out of reach as locked (rect, feasibility and switch_drop on the
+schematic at ss_cold, `make losses`).
+
+## The planted capacitor fault at fs_cold
+
+Under the planted fault that draws the third pump capacitor 10 um square, the faulted
+sign-off run of vout_low_held at fs_cold stopped instead of failing: at code 0 a diode of
+the starved stage swung from 0.211 to 0.306 V forward, past the characterisation's sweep,
+which ended 0.1 V past the carrier's peak, so the trim's fit refused it and the row was an
+error rather than a miss (sign-off run of the circuits of commit ae2c067, the fault's own
+report). The sweep now reaches 0.2 V past the peak. The clean circuit's swings lie inside
+the old sweep, so its fits use the same points.
