@@ -282,7 +282,7 @@ stand in signoff/pending.
    * - 27
      - At ff_hot the low range gives the ideal ladder's figure at full width at every code,
        because the natives gated from 0 V at N1 to N3 pass microamperes when hot, and the
-       idle bank takes about 7 uW.
+       idle bank takes about 7 uW (``make sweep`` of commit 5bea21a, schematic).
      - serious
      - Every native switch's line swings from VOUT to an off level made from the carrier in
        range_select. The shorts block at every corner; the switch at N1 still leaks with its
@@ -296,9 +296,11 @@ stand in signoff/pending.
      - serious
      - Base of 2.4 units and groups of 3.2, 6.4 and 12.8 (24.8 at code 7).
      - vout_low_ff_hot and vout_low_sf_hot at 95 % of the ideal ladder's best with 20 pF
-       pumps (both listed, 0.593 and 0.538 V in development runs); ``make sweep``.
+       pumps (both listed, 0.593 and 0.538 V in the sign-off run on the schematic);
+       ``make sweep`` (results/sweep.md).
    * - 29
-     - The high range at ff_hot and sf_hot stays near 0.15 V.
+     - The high range at ff_hot and sf_hot stays near 0.15 V (sign-off run of commit
+       5bea21a, schematic).
      - serious
      - A bank of 6.4 units; every switch and short at the off level.
      - vout_high at the five corners, from empty; sf_hot now holds and joins
@@ -324,14 +326,16 @@ stand in signoff/pending.
      - Pull-ups sourced from the pin itself; range select's draw counted in bank_power and
        in the model's rail current.
      - bank_power at ss_cold and fs_cold; vout_low and efficiency there; select_power_nw
-       printed by rect (23.3 nW at ss_cold against the plan's 20 nW is listed).
+       printed by rect (23.3 nW at ss_cold in the sign-off run, schematic, against the plan's
+       20 nW, is listed).
    * - 36
      - At 1 V input 1.8 V devices see about 2.5 V and bodies are forward biased.
      - serious
      - Thick-oxide cascodes and natives between VOUT and the off level; a stress check in
        rect.
      - stress_pair and stress_body in the 1 V runs of both ranges (both listed: 2.04 V
-       across the top bank switch, 0.79 V of body bias in the first 0.1 us);
+       across the top bank switch, 0.79 V of body bias in the first 0.1 us, sign-off run,
+       schematic);
        stress_pair_held and stress_pair_high_held keep the conditions where it holds.
    * - 37
      - ss_cold's efficiency cannot reach 20 % at the width fs_cold needs.

@@ -8,7 +8,8 @@ each of the eight diodes is a diode-connected 3.3 V native NMOS
 binary groups of 3.2, 6.4 and 12.8 units follow a 3-bit width code (24.8 units at code 7),
 and a range bank of 6.4 units with pump capacitors of its own joins for the 10 uA range.
 Every native switch of the groups and the bank is driven from VOUT (on) to an off level of
-about -0.45 V that range_select makes from the carrier, so that the switches block at the
+about -0.45 V (-0.44 to -0.50 V at 200 mV, rect in the sign-off run, schematic) that
+range_select makes from the carrier, so that the switches block at the
 hot corners too. A shunt limiter keeps the rail below 1.9 V, and a detector asserts READY
 once the rail can be used.
 
@@ -37,7 +38,8 @@ inside the plan's 320 pF.
 
 Figures at the five corners from `signoff run signoff/pico_doubler.toml` on the circuits
 of commit ae2c067 (the sign-off run, build/signoff/pico_doubler), all from the schematic
-unless the row says model. The rect rows start from an empty output with the code that
+unless the row says model. The final CI run on commit 760a9ee gave every figure
+unchanged. The rect rows start from an empty output with the code that
 the model's trim rule picks at each corner, shown in the first row. Detector figures are
 the range or the worst of 30 mismatch samples. A figure in bold misses its row. signoff
 1.6c stops its spec check at the locked efficiency row (see Sign-off below), so the rows
@@ -84,25 +86,28 @@ Every native switch of the trim groups and the range bank now swings from VOUT t
 level, so the hot corners trim: `make sweep` (results/sweep.md, schematic, started warm)
 gives 0.589 V at code 0 falling to 0.167 V at code 7 at ff_hot, and 0.551 V at code 0
 falling to 0.124 V at code 5 at sf_hot, where the sign-off run of commit 5bea21a, before
-the off level, gave a flat 0.128 V at ff_hot at every code. The low range at the hot corners
-rose from 0.127 and 0.108 V to 0.593 and 0.538 V, and the high range at sf_hot from
-0.167 to 0.768 V, which now holds. The idle bank takes 0.33 to 0.37 uW at the hot corners,
-down from 6.7 to 7.1 uW.
+the off level, gave a flat 0.128 V at ff_hot at every code. Against that run, the low range
+at the hot corners rose from 0.127 and 0.108 V to 0.593 and 0.538 V, and the high range at
+sf_hot from 0.167 to 0.768 V, which now holds (both runs on the schematic). The idle bank
+takes 0.33 to 0.37 uW at the hot corners (rect, sign-off run), down from 6.7 to 7.1 uW in
+the `make sweep` of commit 5bea21a.
 
 Still open, each with its attempts in doc/failures.md and its row in signoff/pending:
 
 - vout_high at ff_hot: the model picks code 2, and from an empty output with a CODE pin at
-  VOUT the rail stalls at 0.175 V just below the release level; code 0 gives 0.844 V and
-  code 1 0.865 V started warm.
+  VOUT the rail stalls at 0.175 V just below the release level (sign-off run); code 0
+  gives 0.844 V and code 1 0.865 V started warm (results/sweep.md), all on the schematic.
 - vout_low and function at the hot corners: the ideal ladder with 20 pF pumps peaks at
   0.657 V (ff_hot) and 0.569 V (sf_hot), both below 0.70 V and near READY's rise;
-  the IP gives 0.593 and 0.538 V, 31 mV under the ideal ladder at the base's width.
+  the IP gives 0.593 and 0.538 V (sign-off run, schematic), 35 and 29 mV under the ideal
+  ladder at the base's 2.3 units (0.628 and 0.567 V, results/feasibility.md).
 - efficiency, out of reach as locked except at fs_cold; results/losses.md tables each loss
   at ss_cold against the ideal ladder.
 - the range bank's switch drop, held at 4 to 4.5 mV to keep start-up and the idle bank's
-  power; device stress at 1 V (2.04 V across the bank's PMOS at VOUT at the cold corners at
+  power (switch_drop deck, sign-off run); device stress at 1 V (rect, sign-off run: 2.04 V across the bank's PMOS at VOUT at the cold corners at
   the low range, and forward body bias in the first 0.1 us at every corner).
-- the off level (-0.41 to -0.60 V at 200 and 300 mV, -0.46 to -0.69 V at 1 V), its time
+- the off level (-0.41 to -0.60 V at 200 and 300 mV, -0.46 to -0.69 V at 1 V, rect in the
+  sign-off run, schematic), its time
   at the cold corners and range select's draw at ss_cold, against the plan's figures.
 
 The unit I_S of each diode moves 71 to 557 times from fs_cold to sf_hot (`make spread`,

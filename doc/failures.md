@@ -356,10 +356,12 @@ Three stages reach -0.44 V there. The clamp had the same trade: an LVT diode hel
 at -0.26 V at the hot corners and the rail stalled at 0.07 V, so the clamp is a standard
 NMOS diode, which holds -0.75 V at 1 V input.
 
-The off level therefore lies at -0.43 to -0.50 V at 200 mV and -0.58 to -0.78 V at 1 V
-(rect, off_level), outside the plan's window of -0.25 to -0.40 V, and the lines' devices
-carry it as described in the stress note below. It reaches -0.25 V within 0.6 us at the hot
-corners and tt but takes 2.6 us at ss_cold and 4.5 us at fs_cold against the plan's 2 us,
+The off level therefore lies at -0.44 to -0.50 V at 200 mV, -0.41 to -0.60 V at 300 mV and
+-0.46 to -0.69 V at 1 V (rect's off_level in the sign-off run of the circuits of commit
+ae2c067, schematic), outside the plan's window of -0.25 to -0.40 V, and the lines' devices
+carry it as described in the stress note below. In the same run it reaches -0.25 V within
+0.9 us at the hot corners and tt but takes 2.6 us at ss_cold and 4.5 us at fs_cold against
+the plan's 2 us,
 because the cold natives pump three 0.8 pF stages slowly. Neither figure has a row; both
 are listed in signoff/pending.
 
@@ -382,8 +384,9 @@ A release detector holds every native line at OFF until the rail passes 0.02 to 
 depending on the corner, so the rail starts on the base alone. The PMOS lines (BN0 to BN2
 and RNP) follow their pins from the start, since they swing in the VOUT domain. range
 select draws 15.8 nW at fs_cold but 23.3 nW at ss_cold against the plan's 20 nW, almost all
-of it from the carrier into the off level's ladder, and 260 to 900 nW at the hot corners,
-where the 5 V natives conduct backwards (rect, select_power_nw). Both are counted in
+of it from the carrier into the off level's ladder, 96.8 nW at tt and 259 to 901 nW at the
+hot corners, where the 5 V natives conduct backwards (rect's select_power_nw in the
+sign-off run, schematic). Both are counted in
 bank_power; the ss_cold figure is listed.
 
 ## Range bank switches against the drop rule
@@ -456,10 +459,10 @@ step now goes at most twice the plain step.
 ## Low range at the hot corners against the ideal ladder
 
 The ideal ladder with 20 pF pumps peaks at 0.657 V at ff_hot (scale 4) and 0.569 V at sf_hot
-(scale 2.7), and gives 0.628 and 0.567 V at the base's 2.3 units (feasibility bench at the
-two corners, 20 pF). The IP at code 0 gives 0.593 V at ff_hot and 0.538 V at sf_hot
-(development runs of rect on the schematic), against 0.624 and 0.540 V for 95 % of the
-ladder's best. The 30 to 35 mV below the ideal ladder at the same width are the detector,
+(scale 2.7), and gives 0.628 and 0.567 V at the base's 2.3 units (`make feasibility`,
+results/feasibility.md, kit natives with ideal capacitors). The IP at code 0 gives 0.593 V
+at ff_hot and 0.538 V at sf_hot (rect in the sign-off run, schematic), against 0.624 and
+0.540 V for 95 % of the ladder's best. The 29 to 35 mV below the ideal ladder at the same width are the detector,
 limiter and range select on the rail, the strays of the off trim groups, and the switches.
 Both rows are listed.
 
@@ -484,4 +487,6 @@ the starved stage swung from 0.211 to 0.306 V forward, past the characterisation
 which ended 0.1 V past the carrier's peak, so the trim's fit refused it and the row was an
 error rather than a miss (sign-off run of the circuits of commit ae2c067, the fault's own
 report). The sweep now reaches 0.2 V past the peak. The clean circuit's swings lie inside
-the old sweep, so its fits use the same points.
+the old sweep, so its fits use the same points: the final CI run on commit 760a9ee gave
+every figure of the sign-off run unchanged, and under the fault fs_cold now gives 0.488 V
+and fails the row (development run of rect on the patched copy, schematic).
