@@ -286,9 +286,11 @@ stand in signoff/pending.
      - serious
      - Every native switch's line swings from VOUT to an off level made from the carrier in
        range_select. The shorts block at every corner; the switch at N1 still leaks with its
-       line at -0.25 V when hot and is listed.
+       line at -0.25 V when hot and is listed, and so do the trim switches at N2 and N3 and
+       the LVT PMOS at VOUT against the plan's 2 % of their groups' current.
      - range_short_leak (gating) and range_switch_leak (stretch, listed) at the five
-       corners, range_switch_leak_held at ss_cold where it holds; ``make sweep`` at ff_hot
+       corners, range_switch_leak_held at ss_cold where it holds; switch_leak_share (listed)
+       at the five corners and switch_leak_share_held at ss_cold; ``make sweep`` at ff_hot
        and sf_hot (results/sweep.md).
    * - 28
      - With perfect switches a base of 11 units keeps the hot corners far wider than the

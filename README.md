@@ -72,6 +72,7 @@ after it are judged from signoff's own table by tools/unjudged_rows.py.
 | stress_body, 1 V, both ranges (V) | at most 0.3 | **0.753** | **0.789** | **0.693** | **0.785** | **0.697** |
 | range_switch_leak, printed only (nA) | at most 20 | **34.2** | 2.06 | **625** | **21.9** | **851** |
 | range_short_leak (nA) | at most 200 | 0.45 | 0.027 | 8.50 | 0.008 | 21.2 |
+| switch_leak_share, worst off switch against its group (%), switch_leak deck in development runs | at most 2 | **7.91** | 0.48 | **208** | **6.21** | **274** |
 | inplace_agreement (%) | at most 10 at tt | 5.0 | | | | |
 | vout_model, 200 mV, 1 uA (V, model) | | 0.798 | 0.802 | 0.607 | 0.724 | 0.566 |
 | model_agreement, model against schematic (mV) | at most 30 | 22.1 | 7.8 | 14.2 | 11.5 | 27.9 |

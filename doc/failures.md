@@ -249,6 +249,42 @@ at the hot corners (switch_leak deck at the five corners). In operation the line
 -0.44 V. range_switch_leak stays a listed stretch row, and range_switch_leak_held keeps
 ss_cold (2.1 nA), where it holds.
 
+## Off leakage of the trim switches
+
+The plan's rule gives every off switch at most 2 % of its group's current. The switch_leak
+deck reads each off trim and range switch with the multiplier's nodes held for rails of
+0.3, 0.72 and 1.9 V and the lines at -0.25 V, and leak_share_pct is the worst of them
+against its group's mean current at code 7 (a trim group's share of 1 uA, the bank's share
+of 10 uA). No row judged that figure until switch_leak_share was added. With the circuits of
+commit ae2c067 it gives 7.91 % at tt, 0.48 % at ss_cold, 208 % at ff_hot, 6.21 % at fs_cold
+and 274 % at sf_hot (switch_leak deck at the five corners, development runs on the
+schematic; tt also in `signoff sim`). At tt the worst are the natives at N2 at L = 0.5 um at
+the 0.3 V rail (S4G2 41 nA against 516 nA): their sources sit at 0.15 V, only 0.4 V above
+the line, and the 0.5 um bin still conducts there. At fs_cold the worst is the LVT PMOS at
+VOUT, off at zero VGS only, and at the hot corners both, with the natives at N1 (already at
+L = 0.65 um) at sf_hot.
+
+Attempts, each on a scratch copy with the named switches resized (junctions scaled with
+the fingers), switch_leak at the five corners and switch_drop at ss_cold and fs_cold,
+development runs on the schematic:
+
+| Attempt | Change | leak_share_pct, tt / ss_cold / ff_hot / fs_cold / sf_hot (%) | Cost |
+|---|---|---|---|
+| b | natives at N2 and N3, trim and range, L 0.5 to 0.65 um at three times the width | 0.63 / 0.02 / 99.8 / 6.21 / 18.0 | trim drop 0.894 and 0.767 mV, bank drop 3.97 and 4.48 mV (ss_cold and fs_cold) |
+| c | the same natives at L = 0.9 um and five times the width | as b | none gained over b |
+| d | the LVT PMOS at VOUT, trim and range, L 0.5 to 1.0 um at twice the width | fs_cold 1.91 | trim drop 0.956 mV at ss_cold |
+| e | b and d together | 0.35 / 0.02 / 29.2 / 1.91 / 18.0 | trim drop 0.959 and 0.764 mV, bank drop 3.96 and 4.45 mV |
+| f | e with the range natives at L = 0.65 um and their present width | | bank drop 6.58 and 12.4 mV |
+| g | e without the range natives (trim natives at N2 and N3 and every PMOS at VOUT) | 1.66 / 0.10 / 30.4 / 1.91 / 41.5 | rect at ss_cold and fs_cold: the high range at ss_cold stalls at 0.292 V (0.947 V now), READY at 41.4 us at ss_cold and 35.7 us at fs_cold (30.0 and 26.7 us now) |
+
+Attempt g, the one with all its costs run, loses vout_high and startup at ss_cold, which
+hold now, so it is not adopted; why the wider trim natives stall the high range's start
+at ss_cold was not traced. What is left after e is the LVT PMOS at VOUT at ff_hot and the
+natives at N1 at sf_hot; an off state for them needs a gate beyond the rail for the PMOS
+and a deeper line for the natives, neither of which range select makes. switch_leak_share
+stays listed with the figures of the present circuits, and switch_leak_share_held keeps
+ss_cold, where it holds.
+
 ## Sweep points that do not settle
 
 In `make sweep` every run starts with the nodes at 0.6 V. With the previous multiplier the
