@@ -266,24 +266,35 @@ L = 0.65 um) at sf_hot.
 
 Attempts, each on a scratch copy with the named switches resized (junctions scaled with
 the fingers), switch_leak at the five corners and switch_drop at ss_cold and fs_cold,
-development runs on the schematic:
+development runs on the schematic, none committed:
 
 | Attempt | Change | leak_share_pct, tt / ss_cold / ff_hot / fs_cold / sf_hot (%) | Cost |
 |---|---|---|---|
 | b | natives at N2 and N3, trim and range, L 0.5 to 0.65 um at three times the width | 0.63 / 0.02 / 99.8 / 6.21 / 18.0 | trim drop 0.894 and 0.767 mV, bank drop 3.97 and 4.48 mV (ss_cold and fs_cold) |
 | c | the same natives at L = 0.9 um and five times the width | as b | none gained over b |
-| d | the LVT PMOS at VOUT, trim and range, L 0.5 to 1.0 um at twice the width | fs_cold 1.91 | trim drop 0.956 mV at ss_cold |
+| d | the LVT PMOS at VOUT, trim and range, L 0.5 to 1.0 um at twice the width | 7.91 / 0.48 / 208 / 1.91 / 274 | trim drop 0.955 and 0.764 mV; rect at ss_cold and fs_cold: the high range at ss_cold stalls at 0.298 V (0.947 V now), READY at 33.8 us at ss_cold and 33.3 us at fs_cold (30.0 and 26.7 us now), stress_pair 2.060 V at ss_cold (2.042 V now) |
 | e | b and d together | 0.35 / 0.02 / 29.2 / 1.91 / 18.0 | trim drop 0.959 and 0.764 mV, bank drop 3.96 and 4.45 mV |
 | f | e with the range natives at L = 0.65 um and their present width | | bank drop 6.58 and 12.4 mV |
 | g | e without the range natives (trim natives at N2 and N3 and every PMOS at VOUT) | 1.66 / 0.10 / 30.4 / 1.91 / 41.5 | rect at ss_cold and fs_cold: the high range at ss_cold stalls at 0.292 V (0.947 V now), READY at 41.4 us at ss_cold and 35.7 us at fs_cold (30.0 and 26.7 us now) |
+| h | d on the trim PMOS only (S8G0 to S8G2), S8R as now | 7.91 / 0.48 / 208 / 1.91 / 274 | rect at ss_cold and fs_cold: the high range at ss_cold stalls at 0.304 V, READY at 33.9 and 33.4 us |
+| i | b on the trim natives only (S4G0 to S7G2), the range natives as now | 1.66 / 0.10 / 99.8 / 6.21 / 41.5 | the spec check of a sign-off run of the attempt (its faults check stopped): the low range at code 0 falls to 0.584 V at ff_hot and 0.533 V at sf_hot (0.593 and 0.538 V now), model_agreement 32.65 mV at sf_hot (27.9 mV now, at most 30), READY at 34.1 us at ss_cold (30.0 us now); efficiency 18.96 % at ss_cold, vout_high 0.947 V at ss_cold, trim drop 0.894 and 0.770 mV |
 
-Attempt g, the one with all its costs run, loses vout_high and startup at ss_cold, which
-hold now, so it is not adopted; why the wider trim natives stall the high range's start
-at ss_cold was not traced. What is left after e is the LVT PMOS at VOUT at ff_hot and the
-natives at N1 at sf_hot; an off state for them needs a gate beyond the rail for the PMOS
-and a deeper line for the natives, neither of which range select makes. switch_leak_share
-stays listed with the figures of the present circuits, and switch_leak_share_held keeps
-ss_cold, where it holds.
+Attempts d, g and h, whose costs were run in rect at ss_cold and fs_cold, each lose
+vout_high at ss_cold, which holds now, and g also startup there. Every one of them doubles
+the trim PMOS at VOUT, and h changes nothing else, so the high range's start from empty at
+ss_cold is marginal against the load that those switches put on VOUT; why it stalls near
+0.3 V was not traced. Attempt i keeps the PMOS and lengthens only the trim natives at N2
+and N3; it meets the rule at tt (the worst left there is the range switch S4R, 1.66 %) and
+holds every cold-corner row that holds now, but at the hot corners, where code 0 leaves
+every group off, the output falls 5 to 9 mV and model_agreement misses at sf_hot; the
+likely cause, more junction of the off groups' three-times-wider switches on the pump
+nodes, was not traced. None of the attempts is
+adopted, since each loses a row that holds now. b and e were not run in rect: they carry
+the natives of i and, for e, the PMOS of d. What is left even after e is the LVT PMOS at
+VOUT at ff_hot and the natives at N1 at sf_hot; an off state for them needs a gate beyond
+the rail for the PMOS and a deeper line for the natives, neither of which range select
+makes. switch_leak_share stays listed with the figures of the present circuits, and
+switch_leak_share_held keeps ss_cold, where it holds.
 
 ## Sweep points that do not settle
 
