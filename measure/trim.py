@@ -75,6 +75,7 @@ class Trim:
         self.vpk, self.iload = RULE[hirange]
         self.netlist_text = Path(setup["netlist"]).read_text()
         self.off = None
+        self.tables = {}
 
     def ngspice(self, name, deck):
         try:
@@ -136,6 +137,13 @@ class Trim:
 
     # Diodes in place
     def characterise(self, code, level):
+        """In-place and single-diode tables of one code at one level; a level already run is reused,
+        since the search's last level is the level at which every code is then characterised."""
+        if (code, level) not in self.tables:
+            self.tables[code, level] = self.characterise_run(code, level)
+        return self.tables[code, level]
+
+    def characterise_run(self, code, level):
         devices = decks.diode_devices(self.netlist_text, code, self.hirange)
         deck, inplace_columns, single_columns = decks.characterise(
             self.setup, code, self.hirange, level, devices, sweep_for(self.vpk), self.off_level(level))

@@ -537,3 +537,15 @@ report). The sweep now reaches 0.2 V past the peak. The clean circuit's swings l
 the old sweep, so its fits use the same points: the final CI run on commit 760a9ee gave
 every figure of the sign-off run unchanged, and under the fault fs_cold now gives 0.488 V
 and fails the row (development run of rect on the patched copy, schematic).
+
+## rect's time-out at ff_hot in the low range
+
+The CI run of commit 477ab16 (clean clone, 8 jobs) timed out the rect run at ff_hot at
+200 mV and 1 uA at the bench's 20 minutes: the trim's characterisations took until the
+15th minute and the start from empty still had 4.23 mV to come on its trend at 100 us when
+the run was stopped. Every row of that condition (function, vout_low, efficiency, startup,
+startup_clean, model_agreement) was then not measured, and tools/unjudged_rows.py failed
+CI on startup_clean and model_agreement. The same circuits had passed within 20 minutes
+in the CI run of commit 760a9ee, so the run sits at the edge. The trim now reuses the
+tables of its last search level, which it characterised twice before (two of sixteen
+characterisations), and the bench's time-out is 30 minutes, as for code_sweep.
