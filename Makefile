@@ -4,16 +4,43 @@ CORNERS := tt,ss_cold,ff_hot,fs_cold,sf_hot
 FIRST := --at vpk=0.2 --at iload=1e-6 --at hirange=0
 JOBS ?= 8
 
-.PHONY: test check first spread sweep crossings feasibility losses brownout clean
+.PHONY: test layout layout-gds layout-png check first spread sweep crossings feasibility losses brownout clean
 
 # Unit tests of the project's own measurements
 test:
 	python3 -m pytest -q tests
 
+# The multiplier's layout from layout/multiplier.tcl, its capacitance-only extraction by
+# layout/extract.tcl, and the same netlist with its parallel fingers merged and the
+# schematic's device names and ports, which every bench simulates (the extracted key of
+# signoff/multiplier.toml and signoff/pico_doubler.toml; signoff matches it against the
+# schematic and against its own extraction's capacitance)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: layout-gds
+	rm -rf build/extracted
+	mkdir -p build/extracted
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract.tcl > build/layout/extract.log 2>&1 || { tail -5 build/layout/extract.log; exit 1; }
+	grep -q '^extract: ' build/layout/extract.log || { tail -5 build/layout/extract.log; exit 1; }
+	python3 tools/merge_parallel.py build/layout/multiplier_flat.spice cells/multiplier.spice build/extracted/multiplier_merged.spice
+
+# The layout alone, as the planted layout fault rebuilds it
+layout-gds:
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/multiplier.tcl > build/layout/magic.log 2>&1 || { tail -5 build/layout/magic.log; exit 1; }
+	grep -q '^multiplier: row' build/layout/magic.log || { tail -5 build/layout/magic.log; exit 1; }
+
+# The pictures of the layout in doc/, from the GDS that make layout-gds writes: the whole
+# multiplier, and the fourth stage's diode D8 with its switches and range bank (the window in um)
+PYTHON_EXE ?= python3
+layout-png: layout-gds
+	$(PYTHON_EXE) tools/layout_png.py build/layout/multiplier.gds doc/multiplier_layout.png 1200
+	$(PYTHON_EXE) tools/layout_png.py build/layout/multiplier.gds doc/multiplier_stage4.png 1200 660 -24 786 30
+
 # The tests and the sign-off of every configuration, as CI runs them. signoff 1.6c stops its
 # spec check at the locked efficiency row (signoff/pending, the tool: rows), and
 # tools/unjudged_rows.py stands in for the rows and faults that it leaves unjudged.
-check: test
+check: test layout
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	  python3 tools/unjudged_rows.py $$config build/signoff/$$(basename $$config .toml) signoff/pending || exit 1; \

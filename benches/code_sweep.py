@@ -41,13 +41,14 @@ def main():
     model_code = chosen["code"]
     say(f"model: code {model_code}, {chosen['vout'][model_code]['vout']:.4f} V")
 
-    # Transistor outputs at the model's code and its neighbours, on the schematic
+    # Transistor outputs at the model's code and its neighbours, on the schematic or the
+    # extracted multiplier as the configuration gives it
     outputs, source_amplitude = {}, None
     code = neighbours.next_code(model_code, outputs)
     while code is not None:
         start = decks.model_levels(chosen["vout"][code]["nodes"])
         outputs[code], source_amplitude = settled_output(conditions, code, start, source_amplitude)
-        say(f"code {code}: {outputs[code]:.4f} V on the schematic, {chosen['vout'][code]['vout']:.4f} V in the model")
+        say(f"code {code}: {outputs[code]:.4f} V from the transistors, {chosen['vout'][code]['vout']:.4f} V in the model")
         code = neighbours.next_code(model_code, outputs)
 
     error = neighbours.code_error(model_code, outputs)

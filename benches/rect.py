@@ -4,6 +4,7 @@
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -73,6 +74,13 @@ def environment():
         "inverter": decks.inverter_subcircuit(os.environ.get("PDK_ROOT", "/opt/pdk")),
     }
     return conditions
+
+
+def transistor_origin(netlist):
+    """Where the multiplier's transistors come from: signoff marks an extracted view in a comment."""
+    extracted = re.search(r"^\* multiplier, extracted", Path(netlist).read_text(), re.MULTILINE)
+    return ("the multiplier's extracted layout, the other blocks' schematics" if extracted
+            else "the schematic")
 
 
 def bench_code():
@@ -313,7 +321,7 @@ def main():
             table = trimmer(conditions).characterise(code, VOUT_EXPECTED)
         except trim.TrimError as error:
             fail(str(error))
-        record.update(code=code, vout_level=VOUT_EXPECTED, origin="schematic",
+        record.update(code=code, vout_level=VOUT_EXPECTED, origin=transistor_origin(conditions["setup"]["netlist"]),
                       diodes=report_diodes(conditions, table, VOUT_EXPECTED))
         (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
         return
@@ -345,18 +353,19 @@ def main():
         if conditions["first"]:
             record["diodes"] = report_diodes(conditions, chosen["tables"][code], chosen["level"])
 
-    # Whole IP on the schematic
+    # Whole IP as transistors
     if conditions["limit"]:
         conditions["stress"] = stress_devices(conditions, code)
-    say("figures below are from the schematic")
-    record["origin"] = "schematic"
+    origin = transistor_origin(conditions["setup"]["netlist"])
+    say(f"figures below are from the transistors: {origin}")
+    record["origin"] = origin
     startup, table, peak = simulate(conditions, code, result["nodes"] if result else None)
     vout = report(conditions, code, startup, table, peak, record)
     at_rule = conditions["vpk"] == rule_vpk and conditions["iload"] == rule_iload
     if vout is not None and at_rule and result is not None:
         error = abs(result["vout"] - vout)
         print(f"model_error = {error * 1e3:.4g}")
-        say(f"model {result['vout']:.4f} V against schematic {vout:.4f} V")
+        say(f"model {result['vout']:.4f} V against the transistors {vout:.4f} V")
         record["model_error_mv"] = error * 1e3
     (conditions["dir"] / "figures.json").write_text(json.dumps(record, indent=1))
 

@@ -9,21 +9,21 @@
 * Trim switches drop at most 1 mV at their groups' peak current at the cold corners.
 
 * pump capacitors, bottom plate on RF
-XCP1 A1 RF sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF; the ideal ladder gains 7 mV at fs_cold over 14 pF
-XCP2 A2 RF sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCP3 A3 RF sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCP4 A4 RF sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCP1 A1 RF sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 ; 20 pF as 4 x 4 units of 25 um, since the layout's generator draws units of at most 30 um; the ideal ladder gains 7 mV at fs_cold over 14 pF
+XCP2 A2 RF sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
+XCP3 A3 RF sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
+XCP4 A4 RF sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 
 * range pump capacitors, wired to RF in both ranges
-XCR1 AR1 RF sky130_fd_pr__cap_mim_m3_1 w=148 l=148 ; 43.8 pF, the most that the 320 pF of MIM allows beside the off level's rectifier
-XCR2 AR2 RF sky130_fd_pr__cap_mim_m3_1 w=148 l=148
-XCR3 AR3 RF sky130_fd_pr__cap_mim_m3_1 w=148 l=148
-XCR4 AR4 RF sky130_fd_pr__cap_mim_m3_1 w=148 l=148
+XCR1 AR1 RF sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65 m=36 ; 43.8 pF as 6 x 6 units of 24.65 um, the most that the 320 pF of MIM allows beside the off level's rectifier
+XCR2 AR2 RF sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65 m=36
+XCR3 AR3 RF sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65 m=36
+XCR4 AR4 RF sky130_fd_pr__cap_mim_m3_1 w=24.65 l=24.65 m=36
 
 * storage capacitors
-XCS1 N1 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100 ; 20 pF, holds the stage through a carrier cycle
-XCS2 N2 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
-XCS3 N3 GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCS1 N1 GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16 ; 20 pF, holds the stage through a carrier cycle
+XCS2 N2 GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
+XCS3 N3 GND sky130_fd_pr__cap_mim_m3_1 w=25 l=25 m=16
 
 * D1 clamp, unit 1 um
 XD1B GND GND A1 GND sky130_fd_pr__nfet_03v3_nvt w=2.4 l=0.9 nf=3 ad=0.464 as=0.464 pd=4.36 ps=4.36 ; 2.4 units, near the hot corners' widths of highest output on the ideal ladder
@@ -141,18 +141,4 @@ XD8R AR4 AR4 D8R GND sky130_fd_pr__nfet_03v3_nvt w=102.4 l=0.9 nf=8 ad=14.85 as=
 XS8R D8R RNP VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=165 l=0.5 nf=17 ad=25.33 as=25.33 pd=179.9 ps=179.9
 XK8N D8R RN AR4 GND sky130_fd_pr__nfet_03v3_nvt w=24 l=0.65 nf=4 ad=3.48 as=4.35 pd=25.16 ps=31.45
 
-* wire loads: MIM bottom plates at 2 % of each capacitor, routing estimates elsewhere
-CW_RF RF GND 5.1p ; bottom plates of 255 pF of MIM on RF
-CW_A1 A1 GND 20f
-CW_A2 A2 GND 20f
-CW_A3 A3 GND 20f
-CW_A4 A4 GND 20f
-CW_AR1 AR1 GND 40f
-CW_AR2 AR2 GND 40f
-CW_AR3 AR3 GND 40f
-CW_AR4 AR4 GND 40f
-CW_N1 N1 GND 30f
-CW_N2 N2 GND 30f
-CW_N3 N3 GND 60f ; runs along the 1 mm of N3 switches
-CW_VOUT VOUT GND 50f
 .ends multiplier

@@ -393,6 +393,45 @@ rows.
      - Transistor outputs at the model's code and its neighbours.
      - code_choice_low and code_choice_high (code_sweep, stretch); ``make sweep``
    * - A circuit slip that moves the model
-     - The third pump capacitor drawn at 0.2 pF: the model reads it and its output moves,
-       and the transistors lose the first condition's output.
-     - tests/faults/pump_capacitor_size.patch, failing vout_low_held
+     - The third pump capacitor given one unit of sixteen (1.25 pF): the layout script
+       draws what the schematic gives, the model reads the smaller capacitor from the
+       extracted netlist and its output moves, and the transistors lose the first
+       condition's output.
+     - tests/faults/pump_capacitor_size.patch (rebuilt by ``make layout``), failing
+       vout_low_held
+
+Layout checks
+-------------
+
+The multiplier is drawn (layout/multiplier.tcl) and every bench that holds it simulates
+its extraction. These checks cover the drawing and the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Check
+     - What it covers
+     - Where
+   * - Design rules
+     - Zero errors in Magic's full rules and in the kit's KLayout deck (one thread).
+     - signoff/multiplier.toml, drc
+   * - Connectivity and sizes
+     - netgen matches the flattened layout against cells/multiplier.spice, sizes within 1 %.
+     - signoff/multiplier.toml, lvs
+   * - The simulated netlist
+     - layout/extract.tcl and tools/merge_parallel.py give the netlist that the benches
+       simulate; signoff matches it against the schematic and against its own extraction's
+       capacitance. The merge adds fingers' widths and junctions with their orientation,
+       names each device after the schematic's and fails on a device that matches none.
+     - the extracted key of both configurations; tests/test_merge.py
+   * - A layout slip
+     - A slip in the interdigitation table gives a pair of G2's fingers to G1 in every
+       diode array.
+     - tests/faults/layout_slot_table.patch (rebuilt by ``make layout-gds``), failing the
+       multiplier's LVS
+   * - The rows on the drawn multiplier
+     - vout_low, vout_high, efficiency, startup and model_agreement at the five corners,
+       and every other row whose bench holds the multiplier, on the extracted netlist; the
+       trim switches' drop on the multiplier alone.
+     - signoff/pico_doubler.toml; trim_switch_drop in signoff/multiplier.toml

@@ -549,3 +549,96 @@ CI on startup_clean and model_agreement. The same circuits had passed within 20 
 in the CI run of commit 760a9ee, so the run sits at the edge. The trim now reuses the
 tables of its last search level, which it characterised twice before (two of sixteen
 characterisations), and the bench's time-out is 30 minutes, as for code_sweep.
+
+## The multiplier drawn
+
+layout/multiplier.tcl went through these failures before it was clean in Magic's and
+KLayout's DRC and matched the schematic in LVS (`signoff run signoff/multiplier.toml`):
+
+- The kit's generators draw a device or a MIM array at the origin of the cell being
+  edited, whatever the box: the first layout had every device and capacitor on top of each
+  other near the origin. Each device and each capacitor array is now drawn in a cell of its
+  own and placed as an instance.
+- Magic reports an empty selection as a box of one internal unit, so the PMOS switches read a
+  second row of gate contacts at their cell's origin, and the gate rail's metal 1 joined BN0
+  to BN2 and RNP to the switches' drains (a metal-only net check of the GDS). A box of one
+  unit now counts as empty.
+- The clamp diodes' odd fingers had their gate contacts joined to the strip on their right,
+  the common terminal, instead of to their group's strip on their left. Gates now join the
+  even strips (transfer diodes) or the odd ones (clamp diodes) beside them.
+- Five switches whose width is a whole number in the schematic (XS7G1, w=111 with nf=12)
+  were drawn with integer finger widths of 9 um; LVS found W=108 against 111. The width is
+  divided as a real number now.
+- The range capacitors' top plates were left open: their metal 4 straps came up from below
+  and ended at the near edge of their track, short of the via. A strap now ends past its
+  track from either side. CS3's bottom plate was left open too: its GND strap sat right of
+  the array, past the end of the strip channel, and now sits left of it.
+- DRC: 21 metal 1 areas under 0.083 um^2 in KLayout (63 in Magic) at the LVT switches' gate
+  contacts, which the generator interleaves top and bottom at L = 0.15 um as separate
+  pads. A metal 1 bar now joins each row of gate contacts.
+- A one-unit array, which the planted pump fault draws, was placed 1.1 um off and its top
+  plate left open: its capm was measured without the contact area, which fills most of a
+  lone unit, and its top plate had no stub to the array's edge. Both capm types are
+  measured now, and each column's stub starts inside its edge unit.
+
+Simulation time: Magic extracts every finger and every MIM unit as a device, 810 in all
+against the schematic's 91, and switch_drop at ss_cold and fs_cold was still running after
+10 minutes on that netlist, where it takes 1.4 minutes at tt on the schematic (development
+runs). tools/merge_parallel.py
+merges the parallel fingers and units back into the schematic's 91 devices, keeping every
+extracted capacitance; with it rect at tt took 8.0 minutes against 6.8 on the schematic
+without wire loads (development runs of `signoff sim` at tt).
+
+Strays: the extraction puts 60 to 71 fF from each pump node A1 to A4 to ground, against the
+20 fF that the schematic's wire loads estimated, 56 to 67 fF on the range pump nodes against
+40 fF, and 90 fF on VOUT against 50 fF. Trimming each metal 3 track of the strip channel to
+the span of its connections left A1's stray at 62 fF before and after, so it lies in the
+diode arrays and the capacitors' straps rather than in the channel. The arrays' own
+fringes add 0.91 pF from each pump node to RF, 1.99 pF from each range pump node to RF and
+0.96 to 0.98 pF from N1 to N3 to ground, each beside its own capacitor, where it adds to
+the capacitor rather than loading the ladder (build/extracted/multiplier_merged.spice).
+
+## The model against the extracted multiplier
+
+With the multiplier extracted, model_agreement missed at sf_hot: the model gave 0.5612 V
+against 0.5296 V from the transistors, 31.56 mV against the row's 30 (sign-off run of
+2026-12-24; 27.9 mV on the schematic of commit ae2c067). The model is higher at every
+corner, and extraction widened the gap by 3 to 6 mV everywhere (25.0 mV tt, 11.3 mV
+ss_cold, 20.6 mV ff_hot, 16.8 mV fs_cold). The model takes each pump node's stray from AC
+runs on the extracted netlist, and its output fell by 4.9 mV at sf_hot where the
+transistors' fell by 8.4 mV. Runs of rect at sf_hot on the extracted netlist with classes
+of parasitic capacitors removed (development runs) split the gap by class:
+
+| Extracted capacitors kept | model (V) | transistors (V) | model_error (mV) |
+|---|---|---|---|
+| the capacitors' own fringes only: RF to the pump nodes, the stage nodes to ground, RF to ground | 0.5711 | 0.5433 | 27.84 |
+| every capacitor to ground or RF | 0.5668 | 0.5377 | 29.06 |
+| all but the couplings of the lines B0 to RNP to other nets | 0.5618 | 0.5309 | 30.95 |
+| all | 0.5612 | 0.5296 | 31.56 |
+
+Each class costs the transistors about half again what it costs the model, so the miss
+lies in how the model reads the strays rather than in one part of the layout. At sf_hot
+every trim group is off and its switch leaks 2.7 times the group's current
+(switch_leak_share), so the groups' nodes are neither held nor floating.
+
+Attempts:
+
+1. Layout: the pump nodes' tracks moved nearest the row and each strip's via to its lower
+   end, so that the pump nodes' drops run beside the group nodes' for a few um only. The
+   coupling from A4 to D8G2 fell from 33.8 to 28.9 fF and from A1 to ground from 62 to
+   47 fF, but model_error at sf_hot rose to 32.5 mV (model 0.5616 V, transistors 0.5291 V,
+   development run). Not adopted.
+2. Model: each group node held at the carrier by 1 nF to ground in the AC runs that give
+   the strays, on the reading that an off group's diode peak-detects its node. At sf_hot
+   the holds reached N3 through the leaky off switches, whose store capacitance read
+   551 pF instead of 25 pF, and the model's output rose by 8.3 mV to 0.5695 V: the holds
+   measure the leaky groups wrongly, and the change was reverted.
+3. Bench: rect's settling tolerance at 1 mV instead of 2 mV, to read the steady state more
+   closely, since the start from empty at sf_hot stops at 200 us with 1.9 mV still to
+   come on its trend. The warm run that then starts from the model's node levels (the
+   model's 0.561 V lies above the transistors' level) still fell 20 mV on its trend after
+   60 us and had no bound after 120 us, so the run stopped with an error (development run).
+   Not adopted.
+
+model_agreement stays listed at sf_hot, and model_agreement_held keeps tt, ss_cold, ff_hot
+and fs_cold, where it holds.
