@@ -224,7 +224,10 @@ Review of the revised plan
        only the model's code and its neighbours, going further only while the output rises.
      - wall time printed by .ci/run: 1332 s on 8 cores with the model and code_sweep, before
        the layout (CI run of commit 289d914). The planted model fault reruns vout_low_held
-       at three corners rather than a short run.
+       at three corners rather than a short run. With the multiplier extracted the
+       sign-off run of 2026-12-24 took 54.6 minutes for signoff/pico_doubler.toml and 3.4
+       for signoff/multiplier.toml, past the 30-minute aim (listed as ci_time in
+       signoff/pending).
    * - 26
      - The base groups alone cannot carry the rail past 0.75 V at fs_cold.
      - minor
