@@ -29,7 +29,8 @@ once the rail can be used.
 
 Every block is transistors, and a real-number SystemVerilog model of the whole IP sets the
 trim code. The multiplier is drawn (see Layout below) and simulated from its extracted
-layout; the other blocks are simulated from their schematics with estimated wire loads.
+layout; the other blocks are simulated from their schematics, with estimated wire loads in
+range_select, the detector and the RF coupling.
 The IP has 199 kit devices (multiplier 91, range_select 71, detector 24, limiter 11,
 rf_coupling 2 with the RF rail's metal resistor, counted from the subcircuits in cells/) and
 about 318 pF of MIM capacitance at 2 fF/um^2 (multiplier 315.0 pF, range_select 2.9 pF,
