@@ -242,6 +242,13 @@ def test_unjudged_stands_aside_when_signoff_judged_every_row(tmp_path, monkeypat
     assert run_unjudged(tmp_path, monkeypatch, ["missed", "missed", "met"], stopped=False) == 0
 
 
+def test_unjudged_names_only_its_own_configurations_tool_rows(tmp_path, monkeypatch, capsys):
+    pending = "top:spec:run  tool: stops at a row\nother:spec:run  tool: stops at a row\ntop:spec:a  missed, listed\n"
+    assert run_unjudged(tmp_path, monkeypatch, ["met", "met", "met"], stopped=False, pending=pending) == 0
+    said = capsys.readouterr().out
+    assert "top:spec:run" in said and "other:" not in said and "top:spec:a" not in said
+
+
 def test_unjudged_refuses_a_table_short_of_a_row(tmp_path, monkeypatch):
     args = stopped_run(tmp_path, ["met", "met", "met"])
     table = tmp_path / "out" / "spec" / "table.md"

@@ -69,6 +69,14 @@ def pending_keys(path, name):
     return [key.split(":", 2)[2] for key in keys if key.startswith(f"{name}:spec:") and key.count(":") == 2]
 
 
+def tool_rows(path, name):
+    """The keys of PENDING's 'tool:' rows that name CONFIG."""
+    if not path.is_file():
+        raise Unreadable(f"no pending list {path}")
+    rows = [line.split(None, 1) for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    return [row[0] for row in rows if row[0].startswith(f"{name}:") and len(row) > 1 and row[1].startswith("tool:")]
+
+
 def listed(row, patterns):
     return any(re.fullmatch(".*".join(map(re.escape, pattern.split("*"))), row) for pattern in patterns)
 
@@ -101,11 +109,12 @@ def main(config, out, pending):
     if not report_path.is_file():
         raise Unreadable(f"signoff wrote no {report_path}")
     report = json.loads(report_path.read_text())
-    if not spec_stopped(report):
-        print("unjudged_rows: signoff's spec check judged every row, so nothing is left to stand in for; "
-              "the tool: rows of signoff/pending can go")
-        return 0
     name = report.get("name") or Path(config).stem
+    if not spec_stopped(report):
+        stale = tool_rows(Path(pending), name)
+        print(f"unjudged_rows: {name}: signoff's spec check judged every row, so nothing is left to stand in for"
+              + (f"; its tool: rows in signoff/pending can go ({', '.join(stale)})" if stale else ""))
+        return 0
     status = table_status(out / "spec" / "table.md", rows)
     patterns = pending_keys(Path(pending), name)
     bad = []
