@@ -234,7 +234,30 @@ def single_devices(number, devices):
     return lines
 
 
-def characterise(setup, code, hirange, vout, devices, sweep, off):
+def selector_lines(setup, code, hirange, vout, off):
+    """Operating point of range select alone on a DC rail with its off level held, printing
+    each line's level to 12 digits as 'line_NAME = value'."""
+    lines = [prelude(setup, "range select's lines on a DC rail")]
+    lines.append(f"VSEL SEL 0 {vout}")
+    lines += selector("SEL", code, hirange, "SEL", off)
+    control = [".control", "set numdgt=12", "op"]
+    for line in LINES.split():
+        control += [f"let line_{line.lower()} = v({line.lower()})", f"print line_{line.lower()}"]
+    return "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+def printed_lines(text):
+    """The line levels that a selector_lines run printed; a missing or garbled one raises."""
+    levels = {}
+    for line in LINES.split():
+        found = re.findall(rf"^line_{line.lower()} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise ValueError(f"the lines run printed {len(found)} levels of {line}")
+        levels[line] = float(found[0])
+    return levels
+
+
+def characterise(setup, code, hirange, vout, devices, sweep, line_levels):
     """I-V of each diode in place, and of the same devices on their own at the same levels.
 
     Every ladder node of a multiplier copy is forced so that only its diode is biased,
@@ -242,12 +265,15 @@ def characterise(setup, code, hirange, vout, devices, sweep, off):
     its cathode. At the high range the range bank's pump nodes follow the low pump nodes,
     so a joined range diode adds to its low diode as it does in operation. At the low
     range they are held still at their levels, so the idle bank stays out of the reading.
+    The switch lines are held at the levels that range select gives them at this rail
+    (selector_lines): the gates draw no DC current, so the levels are those of range select
+    in the deck, and range select's own high-impedance nodes would otherwise need gmin
+    stepping at every point of the sweep (90 s against 5 s a run at ff_hot).
     Returns (deck, {diode: in-place columns}, {diode: single-device column}).
     """
     low, high, step = sweep
     lines = [prelude(setup, "in-place diode characterisation")]
-    lines.append(f"VSEL SEL 0 {vout}")
-    lines += selector("SEL", code, hirange, "SEL", off)
+    lines += [f"VL{line} {line} 0 {line_levels[line]:.12g}" for line in LINES.split()]
     lines.append("VSWEEP SWEEP 0 0")
     inplace_columns, single_columns = {}, {}
     for number in inplace.DIODES:

@@ -145,8 +145,13 @@ class Trim:
 
     def characterise_run(self, code, level):
         devices = decks.diode_devices(self.netlist_text, code, self.hirange)
+        text = self.ngspice(f"lines_code{code}", decks.selector_lines(self.setup, code, self.hirange, level, self.off_level(level)))
+        try:
+            line_levels = decks.printed_lines(text)
+        except ValueError as error:
+            raise TrimError(str(error)) from None
         deck, inplace_columns, single_columns = decks.characterise(
-            self.setup, code, self.hirange, level, devices, sweep_for(self.vpk), self.off_level(level))
+            self.setup, code, self.hirange, level, devices, sweep_for(self.vpk), line_levels)
         name = f"characterise_code{code}"
         self.ngspice(name, deck.replace("characterise.txt", f"{name}.txt"))
         names = [c for n in inplace.DIODES for c in inplace_columns[n]] + list(single_columns.values())

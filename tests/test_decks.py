@@ -76,21 +76,36 @@ def test_start_levels_put_stage_and_pump_nodes_in_order():
 def test_characterise_meters_each_cathode_and_each_single_device():
     setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
     devices = decks.diode_devices(NETLIST, 7, 1)
-    deck, inplace_columns, single_columns = decks.characterise(setup, 7, 1, 0.72, devices, (-0.4, 0.15, 0.005), -0.31)
+    levels = dict(B0=0.72, B1=0.72, B2=0.72, BN0=1e-5, BN1=1e-5, BN2=1e-5, R=0.719, RN=-0.31, RNP=0.0123456789012)
+    deck, inplace_columns, single_columns = decks.characterise(setup, 7, 1, 0.72, devices, (-0.4, 0.15, 0.005), levels)
     assert len(inplace_columns[1]) == 2 and len(inplace_columns[2]) == 1
     assert single_columns[8] == "i(vsk8)"
     assert "XALONE1R SA1 SA1 SK1 0 " in deck
     assert "EFSK1 " not in deck and "ESK1 FSK1 0 VALUE={0.0000 + -1 * V(SWEEP)}" in deck
     assert ".dc VSWEEP -0.4 0.15 0.005" in deck
-    assert "XSEL SEL SEL SEL SEL SELRF SEL 0 B0 B1 B2 BN0 BN1 BN2 R RN RNP range_select" in deck
+    assert "range_select" not in deck
+    assert "VLRN RN 0 -0.31\n" in deck and "VLRNP RNP 0 0.0123456789012\n" in deck
     assert "D1N2 D1N3 B0 B1 B2 BN0 BN1 BN2 R RN RNP multiplier" in deck
-    assert "VSELOFF sel.off 0 -0.3100" not in deck and "VSELOFF xsel.off 0 -0.3100" in deck
+
+
+def test_selector_lines_prints_every_line_and_reads_them_back():
+    setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
+    deck = decks.selector_lines(setup, 7, 1, 0.72, -0.31)
+    assert "XSEL SEL SEL SEL SEL SELRF SEL 0 B0 B1 B2 BN0 BN1 BN2 R RN RNP range_select" in deck
+    assert "VSELOFF xsel.off 0 -0.3100" in deck and "set numdgt=12" in deck
+    printed = "".join(f"line_{n} = {i / 10:.12e}\n" for i, n in enumerate(decks.LINES.lower().split()))
+    assert decks.printed_lines(printed)["RNP"] == pytest.approx(0.8)
+    with pytest.raises(ValueError):
+        decks.printed_lines(printed.replace("line_rn = ", "line_rn = garbled "))
+    with pytest.raises(ValueError):
+        decks.printed_lines(printed.replace("line_b1", "line_b9"))
 
 
 def test_characterise_holds_the_range_pump_nodes_still_at_the_low_range():
     setup = {"header": "h.spice", "netlist": "n.spice", "top": "t.spice", "inverter": "* inverter"}
     devices = decks.diode_devices(NETLIST, 7, 0)
-    deck, inplace_columns, _ = decks.characterise(setup, 7, 0, 0.72, devices, (-0.5, 0.3, 0.005), -0.31)
+    levels = {line: 0.0 for line in decks.LINES.split()}
+    deck, inplace_columns, _ = decks.characterise(setup, 7, 0, 0.72, devices, (-0.5, 0.3, 0.005), levels)
     assert len(inplace_columns[1]) == 1 and inplace_columns[1] == ["i(vm1a10)"]
     assert "EF1a11 F1a11 0 VALUE={0.0000 + 0 * V(SWEEP)}" in deck
     assert "EF1a10 F1a10 0 VALUE={0.0000 + -1 * V(SWEEP)}" in deck

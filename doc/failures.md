@@ -550,6 +550,22 @@ in the CI run of commit 760a9ee, so the run sits at the edge. The trim now reuse
 tables of its last search level, which it characterised twice before (two of sixteen
 characterisations), and the bench's time-out is 30 minutes, as for code_sweep.
 
+The CI run of commit 7ae05db (clean clone, 8 jobs, multiplier extracted) timed it out
+again at 30 minutes: the trim's in-place characterisations took 27 of them, each DC sweep
+two to three minutes under the run's load. Every one of the sweep's 181 points went through
+ngspice's dynamic gmin stepping. Range select in the deck caused it: run alone on its DC
+rail it needs gmin stepping at every point, and without its hold transistors or without
+its release inverter it needs none. Its lines stand still during the sweep and the
+multiplier's gates draw no DC current, so the characterisation now takes the lines' levels
+from an operating point of range select alone at the same rail, code and off level,
+printed to 12 digits, and holds them with sources. A sweep at ff_hot takes 5 s instead of
+71 s (schematic multiplier, run alone); its currents differ from the old deck's by at most
+7e-5 of each value (compared on the code 7 sweep of that CI run). A development run of rect at
+ff_hot, 200 mV, 1 uA (`signoff sim ... rect --corner ff_hot`, one core, extracted multiplier)
+took 9.6 minutes, the trim 2.5 of them, with the figures of the sign-off run of 2026-12-24:
+model output 0.5993 V at code 0, 0.5788 V from the transistors, model_error 20.56 mV,
+6.195 %.
+
 ## The multiplier drawn
 
 layout/multiplier.tcl went through these failures before it was clean in Magic's and
