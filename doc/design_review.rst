@@ -226,8 +226,11 @@ Review of the revised plan
        the layout (CI run of commit 289d914). The planted model fault reruns vout_low_held
        at three corners rather than a short run. With the multiplier extracted the
        sign-off run of 2026-12-24 took 54.6 minutes for signoff/pico_doubler.toml and 3.4
-       for signoff/multiplier.toml, past the 30-minute aim (listed as ci_time in
-       signoff/pending).
+       for signoff/multiplier.toml; the trim's in-place characterisation then held the
+       switch lines at range select's operating point instead of simulating range select
+       in every DC sweep (doc/failures.md, rect's time-out at ff_hot in the low range), and
+       .ci/run on commit 786c540 took 2466 s (41.1 minutes), still past the 30-minute aim
+       (listed as ci_time in signoff/pending).
    * - 26
      - The base groups alone cannot carry the rail past 0.75 V at fs_cold.
      - minor

@@ -251,7 +251,8 @@ Every parameter comes from block runs at the same corner inside rect: the detect
 thresholds from a slow ramp, the rail current from a DC sweep of limiter, detector and
 range select, the node capacitances from AC runs at the carrier on the extracted
 multiplier (so the model takes the layout's strays at each corner), and each diode's I-V in
-place at its own levels for every code. I_S and n are fitted so that the sine law gives
+place at its own levels for every code, with the switch lines held at the levels that
+range select gives them at that rail. I_S and n are fitted so that the sine law gives
 the same mean and fundamental current as the diode's I-V under the swing that the model
 itself puts across that diode, and the fits follow the model's operating points for three
 rounds. The native's reverse current grows as the stage levels fall and the range
@@ -263,7 +264,7 @@ out of the model.
 
 The trim rule takes the code with the highest model output at the range's load (200 mV
 at 1 uA, or 300 mV at 10 uA). rect simulates the transistors at that code, prints code,
-vout_model and model_error (model against schematic, in mV), and says in its log which
+vout_model and model_error (model against the transistors, in mV), and says in its log which
 figures come from the model. The code_sweep bench runs the transistors at the model's code
 and its neighbours, going further only while the output still rises, and prints
 code_error for the two stretch rows.
