@@ -3,8 +3,8 @@
 Usage: python3 tools/merge_parallel.py EXTRACTED SCHEMATIC MERGED
 
 Magic extracts every finger of a transistor and every unit of a MIM array as a device of its
-own, some 800 in the multiplier against the schematic's 84, which slows every transient run
-several times over. Fingers with the same model, length, gate, body and source-drain pair
+own, 810 in the multiplier against the schematic's 91, and every bench would carry them all.
+Fingers with the same model, length, gate, body and source-drain pair
 become one device whose width, nf, junction areas and perimeters are the fingers' sums (a
 finger drawn the other way round has its drain and source figures exchanged); units of a MIM
 array with the same size and plates become one instance with m, the only multiplier that

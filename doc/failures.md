@@ -600,9 +600,8 @@ KLayout's DRC and matched the schematic in LVS (`signoff run signoff/multiplier.
 Simulation time: Magic extracts every finger and every MIM unit as a device, 810 in all
 against the schematic's 91, and switch_drop at ss_cold and fs_cold was still running after
 10 minutes on that netlist, where it takes 1.4 minutes at tt on the schematic (development
-runs). tools/merge_parallel.py
-merges the parallel fingers and units back into the schematic's 91 devices, keeping every
-extracted capacitance; with it rect at tt took 8.0 minutes against 6.8 on the schematic
+runs). tools/merge_parallel.py merges the parallel fingers and units back into the
+schematic's 91 devices, keeping every extracted capacitance; with it rect at tt took 8.0 minutes against 6.8 on the schematic
 without wire loads (development runs of `signoff sim` at tt).
 
 Strays: the extraction puts 60 to 71 fF from each pump node A1 to A4 to ground, against the
