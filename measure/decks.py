@@ -268,7 +268,8 @@ def characterise(setup, code, hirange, vout, devices, sweep, line_levels):
     The switch lines are held at the levels that range select gives them at this rail
     (selector_lines): the gates draw no DC current, so the levels are those of range select
     in the deck, and range select's own high-impedance nodes would otherwise need gmin
-    stepping at every point of the sweep (90 s against 5 s a run at ff_hot).
+    stepping at every point of the sweep (71 s against 5 s a sweep at ff_hot on the
+    schematic multiplier, development runs; doc/failures.md, rect's time-out at ff_hot).
     Returns (deck, {diode: in-place columns}, {diode: single-device column}).
     """
     low, high, step = sweep

@@ -61,20 +61,23 @@ def table_status(table, rows):
     return found
 
 
-def pending_keys(path, name):
-    """The keys of PENDING that name CONFIG's spec rows."""
+def pending_rows(path):
+    """PENDING's rows as (key, reason), comments and blank lines left out."""
     if not path.is_file():
         raise Unreadable(f"no pending list {path}")
-    keys = [line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    rows = [line.split(None, 1) for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    return [(row[0], row[1] if len(row) > 1 else "") for row in rows]
+
+
+def pending_keys(path, name):
+    """The keys of PENDING that name CONFIG's spec rows."""
+    keys = [key for key, _ in pending_rows(path)]
     return [key.split(":", 2)[2] for key in keys if key.startswith(f"{name}:spec:") and key.count(":") == 2]
 
 
 def tool_rows(path, name):
     """The keys of PENDING's 'tool:' rows that name CONFIG."""
-    if not path.is_file():
-        raise Unreadable(f"no pending list {path}")
-    rows = [line.split(None, 1) for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
-    return [row[0] for row in rows if row[0].startswith(f"{name}:") and len(row) > 1 and row[1].startswith("tool:")]
+    return [key for key, reason in pending_rows(path) if key.startswith(f"{name}:") and reason.startswith("tool:")]
 
 
 def listed(row, patterns):
