@@ -94,7 +94,8 @@ crossings:
 	-signoff sim $(CONFIG) idle --corner ff_hot,sf_hot -j $(JOBS) --out build/crossings/idle > build/crossings/idle.log 2>&1
 	python3 tools/crossings_table.py build/crossings results/crossings.md "make crossings"
 
-# Ideal-capacitor ladder of kit natives over a common width scale at the five corners
+# Ideal-capacitor ladder of kit natives over a common width scale at the five corners, and at
+# typical transistors at 70 C, which the locked corners leave out
 # The check runs the facts' points with unshared diffusions; the generator fails on any
 # missing or unparsed record.
 FEASIBILITY_SCALES := 1,1.2,1.4,1.7,2,2.3,2.7,3.2,4,5,6.5,8,9.4,11,13,16,19,20.5,22,24,26.9,29,32,35,38,44,52,62,72
@@ -102,12 +103,14 @@ FEASIBILITY_PUMPS := 7,14,20
 FEASIBILITY_CHECK_SCALES := 1.4,2.3,9.4,19,22,26.9,35,52
 FEASIBILITY_HIGH_SCALES := 4,6,9,13,19,27,40,60,90,135,200,300,450,680
 FEASIBILITY_HIGH_PUMP := 51
+FEASIBILITY_TYPICAL_HOT_SCALES := 1,1.4,2,2.3,2.7,3.2,4,5,6.5,8,9.4,11,13,16,19
 feasibility:
 	mkdir -p build results
 	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_SCALES) --at cpump=$(FEASIBILITY_PUMPS) -j $(JOBS) --out build/feasibility-low > build/feasibility-low.log 2>&1
 	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_CHECK_SCALES) --at cpump=$(FEASIBILITY_PUMPS) --at unshared=1 -j $(JOBS) --out build/feasibility-unshared > build/feasibility-unshared.log 2>&1
 	signoff sim $(CONFIG) feasibility --corner $(CORNERS) --at scale=$(FEASIBILITY_HIGH_SCALES) --at cpump=$(FEASIBILITY_HIGH_PUMP) --at vpk=0.3 --at iload=1e-5 -j $(JOBS) --out build/feasibility-high > build/feasibility-high.log 2>&1
-	python3 tools/feasibility_table.py --low build/feasibility-low --scales $(FEASIBILITY_SCALES) --pumps $(FEASIBILITY_PUMPS) --unshared build/feasibility-unshared --unshared-scales $(FEASIBILITY_CHECK_SCALES) --high build/feasibility-high --high-scales $(FEASIBILITY_HIGH_SCALES) --high-pump $(FEASIBILITY_HIGH_PUMP) --output results/feasibility.md --command "make feasibility"
+	signoff sim $(CONFIG) feasibility --corner tt --at temp=70 --at scale=$(FEASIBILITY_TYPICAL_HOT_SCALES) --at cpump=$(FEASIBILITY_PUMPS) -j $(JOBS) --out build/feasibility-typical-hot > build/feasibility-typical-hot.log 2>&1
+	python3 tools/feasibility_table.py --low build/feasibility-low --scales $(FEASIBILITY_SCALES) --pumps $(FEASIBILITY_PUMPS) --unshared build/feasibility-unshared --unshared-scales $(FEASIBILITY_CHECK_SCALES) --high build/feasibility-high --high-scales $(FEASIBILITY_HIGH_SCALES) --high-pump $(FEASIBILITY_HIGH_PUMP) --typical-hot build/feasibility-typical-hot --typical-hot-scales $(FEASIBILITY_TYPICAL_HOT_SCALES) --output results/feasibility.md --command "make feasibility"
 
 # Losses of the first condition at ss_cold against the ideal ladder at the same width and pumps
 LOSS_SCALE := 24.8

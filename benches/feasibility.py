@@ -73,6 +73,7 @@ def environment():
         "header": header,
         "dir": Path(os.environ["SIGNOFF_DIR"]),
         "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "temp": number("TEMP", low=-60, high=200),
         "scale": number("SCALE", low=SMALLEST_FINGER_UM / min(WIDTHS_UM), high=1000),
         "cpump_pf": number("CPUMP", low=0.1, high=1000),
         "vpk": number("VPK", default=0.2, low=0.01, high=1.0),
@@ -293,7 +294,7 @@ def search(measure, load):
 def main():
     conditions = environment()
     diffusions = "unshared" if conditions["unshared"] else "shared"
-    say(f"corner {conditions['corner']}, scale {conditions['scale']:g}, pumps {conditions['cpump_pf']:g} pF, "
+    say(f"corner {conditions['corner']} at {conditions['temp']:g} C, scale {conditions['scale']:g}, pumps {conditions['cpump_pf']:g} pF, "
         f"{conditions['vpk'] * 1e3:g} mV peak, load {conditions['iload'] * 1e6:g} uA, {diffusions} diffusions")
 
     # Search the held level that carries the load
@@ -313,7 +314,7 @@ def main():
         fail(str(problem))
 
     # Report the figures
-    record = {key: conditions[key] for key in ("corner", "scale", "cpump_pf", "vpk", "iload", "unshared")}
+    record = {key: conditions[key] for key in ("corner", "temp", "scale", "cpump_pf", "vpk", "iload", "unshared")}
     record["levels"] = sorted(points, key=lambda point: point["level"])
     if pair is None:
         say(f"the ladder carries less than the load even at {LOWEST_LEVEL} V")

@@ -174,13 +174,18 @@ def test_difference_measures_distance_from_a_range():
 
 
 # Run folders
-def write_runs(folder, corners=table.CORNERS, pumps=(7.0,), scales=(1.0, 2.0), damage=None, unshared=False):
+TEMPERATURES = {"tt": 27.0, "ss_cold": 0.0, "ff_hot": 70.0, "fs_cold": 0.0, "sf_hot": 70.0}
+
+
+def write_runs(folder, corners=table.CORNERS, pumps=(7.0,), scales=(1.0, 2.0), damage=None, unshared=False,
+               temperature=None):
     for corner in corners:
         for pump in pumps:
             for scale in scales:
                 run = folder / "spec" / "feasibility" / f"{corner}_cpump_{pump}_scale_{scale}"
                 run.mkdir(parents=True)
-                record = {"corner": corner, "scale": scale, "cpump_pf": pump, "vpk": 0.2, "iload": 1e-6,
+                temp = TEMPERATURES[corner] if temperature is None else temperature
+                record = {"corner": corner, "temp": temp, "scale": scale, "cpump_pf": pump, "vpk": 0.2, "iload": 1e-6,
                           "unshared": unshared, "reaches_load": 1, "vout": 0.7, "efficiency": 20.0, "levels": []}
                 text = json.dumps(record)
                 if damage and (corner, scale) == damage[0]:
@@ -229,6 +234,38 @@ def test_record_at_another_condition_fails(tmp_path):
     records = table.read_runs(tmp_path)
     with pytest.raises(SystemExit):
         table.check_grid(records, [7.0], [1.0, 2.0], 0.3, 1e-5)
+
+
+def test_locked_corner_temperatures_are_read():
+    assert table.corner_temperatures() == TEMPERATURES
+
+
+def test_grid_away_from_its_corner_temperature_fails(tmp_path):
+    write_runs(tmp_path, damage=(("ss_cold", 1.0), lambda record, text: json.dumps({**record, "temp": 70.0})))
+    records = table.read_runs(tmp_path)
+    with pytest.raises(SystemExit):
+        table.check_grid(records, [7.0], [1.0, 2.0], 0.2, 1e-6)
+
+
+def test_typical_hot_grid_must_be_at_its_temperature(tmp_path):
+    print("typical hot: a tt grid at 70 C is accepted, the same grid at 27 C is not")
+    write_runs(tmp_path / "hot", corners=["tt"], temperature=70.0)
+    table.check_grid(table.read_runs(tmp_path / "hot"), [7.0], [1.0, 2.0], 0.2, 1e-6, corners=["tt"],
+                     temperature=table.TYPICAL_HOT_C)
+    write_runs(tmp_path / "warm", corners=["tt"])
+    with pytest.raises(SystemExit):
+        table.check_grid(table.read_runs(tmp_path / "warm"), [7.0], [1.0, 2.0], 0.2, 1e-6, corners=["tt"],
+                         temperature=table.TYPICAL_HOT_C)
+
+
+def test_typical_hot_section_gives_the_highest_output_and_its_window():
+    records = {}
+    for pump in (7.0, 20.0):
+        for scale, vout in ((2.0, 0.65), (4.0, 0.71 if pump == 20.0 else 0.69), (8.0, 0.68)):
+            records[("tt", pump, scale)] = {"vout": vout, "efficiency": 10.0}
+    text = "\n".join(table.typical_hot_lines(records, [7.0, 20.0], [2.0, 4.0, 8.0]))
+    assert "| 7 | 0.690 | 4 | 10.0 | none |" in text
+    assert "| 20 | 0.710 | 4 | 10.0 | 3.6 to 5.0 |" in text
 
 
 def test_empty_folder_fails(tmp_path):

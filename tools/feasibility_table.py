@@ -5,14 +5,17 @@ import argparse
 import json
 import math
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "fs_cold", "sf_hot"]
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pico_doubler.limits.toml"
 BENCH = "feasibility"
+TYPICAL_HOT_C = 70.0
 VOUT_TARGET = 0.70
 EFFICIENCY_TARGET = 20.0
 DIFFERENCE_SHARE = 0.03
-FIELDS = ("corner", "scale", "cpump_pf", "vpk", "iload", "unshared", "reaches_load", "vout", "efficiency", "levels")
+FIELDS = ("corner", "temp", "scale", "cpump_pf", "vpk", "iload", "unshared", "reaches_load", "vout", "efficiency", "levels")
 
 # The kit's measured device facts, ideal ladder at 200 mV peak and 1 uA. A pair is a range
 # that the facts give ("32 to 38"), None is "none" or "never 0.70 V".
@@ -121,6 +124,8 @@ def check_record(path, record):
     for name in ("scale", "cpump_pf", "vpk", "iload"):
         if not _finite(record[name]) or record[name] <= 0:
             fail(f"{path} has {name} = {record[name]!r}")
+    if not _finite(record["temp"]):
+        fail(f"{path} has temp = {record['temp']!r}")
     if not isinstance(record["unshared"], bool):
         fail(f"{path} has unshared = {record['unshared']!r}")
     if record["reaches_load"] == 1:
@@ -162,9 +167,24 @@ def read_runs(folder):
     return records
 
 
-def check_grid(records, pumps, scales, vpk, iload, unshared=False):
-    """The records must be exactly the five corners over the pumps and scales, at one condition."""
-    expected = {(corner, pump, scale) for corner in CORNERS for pump in pumps for scale in scales}
+def corner_temperatures(path=LIMITS):
+    """{corner: temperature} of the locked corners."""
+    if not path.is_file():
+        fail(f"no limits file {path}")
+    try:
+        corners = tomllib.loads(path.read_text())["corner"]
+        return {corner["name"]: float(corner["temp"]) for corner in corners}
+    except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as problem:
+        fail(f"the corners of {path} are not readable: {problem!r}")
+
+
+def check_grid(records, pumps, scales, vpk, iload, unshared=False, corners=CORNERS, temperature=None):
+    """The records must be exactly the corners over the pumps and scales, at one condition.
+
+    Each record is at its corner's own temperature, or at temperature where one is given.
+    """
+    own = corner_temperatures() if temperature is None else {}
+    expected = {(corner, pump, scale) for corner in corners for pump in pumps for scale in scales}
     missing = sorted(expected - set(records))
     extra = sorted(set(records) - expected)
     if missing:
@@ -176,6 +196,9 @@ def check_grid(records, pumps, scales, vpk, iload, unshared=False):
             fail(f"record {key} is at {record['vpk']} V and {record['iload']} A, not {vpk} V and {iload} A")
         if record["unshared"] != unshared:
             fail(f"record {key} has unshared = {record['unshared']}, not {unshared}")
+        wanted = temperature if temperature is not None else own.get(key[0])
+        if wanted is None or not math.isclose(record["temp"], wanted):
+            fail(f"record {key} is at {record['temp']} C, not {wanted} C")
 
 
 def series(records, corner, pump, scales):
@@ -429,7 +452,40 @@ def grid_table(records, pump, scales):
     return lines
 
 
-def document(low, pumps, scales, high, command, unshared_records):
+def typical_hot_lines(records, pumps, scales):
+    """Section of typical transistors at 70 C: highest output and 0.70 V window for each pump."""
+    lines = [
+        "### Typical transistors at 70 C",
+        "",
+        "The locked corners pair typical transistors with 27 C only. These runs take the typical section at "
+        "70 C, the top of the specification's temperature range, with typical resistors and capacitors, over a "
+        "scale set of their own.",
+        "",
+        "| Pumps (pF) | Highest output (V) | At scale | Efficiency there (%) | 0.70 V for scales |",
+        "|---|---|---|---|---|",
+    ]
+    for pump in pumps:
+        rows = series(records, "tt", pump, scales)
+        top = highest(rows)
+        if top is None:
+            lines.append(f"| {pump:g} | below the load at every scale | | | none |")
+            continue
+        edge = " (edge of the scales run)" if top["at_edge"] else ""
+        window = intervals([(scale, vout) for scale, vout, _ in rows], VOUT_TARGET)
+        lines.append(f"| {pump:g} | {top['vout']:.3f} | {top['scale']:g}{edge} | {top['efficiency']:.1f} | "
+                     f"{window_text(window)} |")
+    lines += ["", "| Scale | " + " | ".join(f"{pump:g} pF" for pump in pumps) + " |", "|---" * (len(pumps) + 1) + "|"]
+    for scale in scales:
+        cells = []
+        for pump in pumps:
+            record = records[("tt", pump, scale)]
+            cells.append("below the load" if record["vout"] is None
+                         else f"{record['vout']:.3f} V, {record['efficiency']:.1f} %")
+        lines.append(f"| {scale:g} | " + " | ".join(cells) + " |")
+    return lines + [""]
+
+
+def document(low, pumps, scales, high, command, unshared_records, typical_hot=None):
     records, vpk, iload = low
     for pump in (7, 14):
         if pump not in pumps:
@@ -470,6 +526,9 @@ def document(low, pumps, scales, high, command, unshared_records):
                          f"to scale {window[1]:.1f}, so the full scale must lie between {window[0]:.1f} and "
                          f"{window[1]:.1f} before any switch drop, wire load or extraction.")
         lines.append("")
+
+    if typical_hot is not None:
+        lines += typical_hot_lines(typical_hot[0], pumps, typical_hot[1])
 
     lines += [
         "### Comparison with the kit's measured device facts",
@@ -554,6 +613,8 @@ def main():
     parser.add_argument("--high", type=Path, help="signoff sim folder of the high range")
     parser.add_argument("--high-scales")
     parser.add_argument("--high-pump", type=float)
+    parser.add_argument("--typical-hot", type=Path, help="signoff sim folder of typical transistors at 70 C")
+    parser.add_argument("--typical-hot-scales")
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--command", required=True)
     arguments = parser.parse_args()
@@ -579,7 +640,17 @@ def main():
         check_grid(high_records, [arguments.high_pump], high_scales, 0.3, 1e-5)
         high = (high_records, high_scales, arguments.high_pump, 0.3, 1e-5)
 
-    arguments.output.write_text(document(low, pumps, scales, high, arguments.command, unshared_records))
+    # Read and check typical transistors at 70 C, at the low range's pumps
+    typical_hot = None
+    if arguments.typical_hot is not None:
+        if arguments.typical_hot_scales is None:
+            fail("--typical-hot needs --typical-hot-scales")
+        hot_scales = numbers(arguments.typical_hot_scales, "typical hot scales")
+        hot_records = read_runs(arguments.typical_hot)
+        check_grid(hot_records, pumps, hot_scales, 0.2, 1e-6, corners=["tt"], temperature=TYPICAL_HOT_C)
+        typical_hot = (hot_records, hot_scales)
+
+    arguments.output.write_text(document(low, pumps, scales, high, arguments.command, unshared_records, typical_hot))
     say(f"written to {arguments.output}")
 
 

@@ -147,6 +147,12 @@ Still open, each with its attempts in doc/failures.md and its row in signoff/pen
   across the bank's PMOS at VOUT at the cold corners at the low range, and forward body
   bias in the first 0.1 us at every corner).
 - model_agreement at sf_hot, 31.6 mV against 30 with the multiplier extracted.
+- vout_low and startup at typical transistors and 70 C, which no locked corner covers
+  (the project rows vout_low_tt_70c and startup_tt_70c): at the trim rule's code 1 the rail
+  settles at 0.643 V and READY comes at 46.7 us (rect, development run, extracted
+  multiplier). The ideal ladder there peaks at 0.717 V with 20 pF pumps
+  (results/feasibility.md), and the off trim groups, the range bank, the rail's loads and
+  extraction cost the IP more than that margin.
 - the off level (-0.41 to -0.60 V at 200 and 300 mV, -0.46 to -0.69 V at 1 V, rect in the
   sign-off run of commit ae2c067, schematic), its time at the cold corners and range
   select's draw at ss_cold, against the plan's figures.
@@ -165,7 +171,7 @@ come with the detector issue and stand in signoff/pending.
 | Record | Run | What it shows |
 |---|---|---|
 | results/sweep.md | `make sweep`, schematic | output and efficiency at every code, five corners, both ranges; the model's code against the transistors' best |
-| results/feasibility.md | `make feasibility`, kit natives with ideal capacitors | the ideal ladder's best against width with 7, 14 and 20 pF pumps, the targets of vout_low_ff_hot and vout_low_sf_hot |
+| results/feasibility.md | `make feasibility`, kit natives with ideal capacitors | the ideal ladder's best against width with 7, 14 and 20 pF pumps, the targets of vout_low_ff_hot and vout_low_sf_hot, and typical transistors at 70 C |
 | results/losses.md | `make losses`, schematic at ss_cold, code 7 | each loss in microwatts against the ideal ladder at the same width |
 | results/brownout.md | `make brownout`, schematic at sf_hot | a dip to ground and back: the off level stays below -0.34 V, HOLD re-holds the lines and releases them, and the rail recovers to 0.5 V in 32 us |
 
@@ -310,7 +316,7 @@ remake the records in results/, outside CI:
 
 | Target | Record | Content |
 |---|---|---|
-| `make feasibility` | results/feasibility.md | ideal-capacitor ladder of the kit's natives against width at the five corners, checked against the kit's measured device facts |
+| `make feasibility` | results/feasibility.md | ideal-capacitor ladder of the kit's natives against width at the five corners and at typical transistors at 70 C, checked against the kit's measured device facts |
 | `make sweep` | results/sweep.md, results/trim_codes.json | output and efficiency of the whole IP against the eight codes at the five corners in both ranges, each corner's code of highest output, and the model's code beside it |
 | `make spread` | results/unit_spread.md | unit I_S and n of every diode at its own source level at the five corners, and the range bank joined at RANGE 1 |
 | `make crossings` | results/crossings.md | the shortest bench of each block at ss and fs at 70 C, sf at 0 C, the high range started from 0 V when cold, and idle when hot |

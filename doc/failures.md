@@ -657,3 +657,63 @@ Attempts:
 
 model_agreement stays listed at sf_hot, and model_agreement_held keeps tt, ss_cold, ff_hot
 and fs_cold, where it holds.
+
+## Low range at typical transistors and 70 C
+
+Typical transistors at 70 C lie inside the specification's 0 to 70 C, but no locked corner
+covers them. There the first condition misses both its output and its start-up: the trim
+rule picks code 1 and the rail settles at 0.643 V from empty with READY at 46.7 us
+(vout_low_tt_70c and startup_tt_70c, rect at tt with temp = 70, extracted multiplier,
+development run). The model gives 0.666 V at that code. From empty code 2 gives 0.643 V
+and READY at 46.3 us, code 3 0.621 V and 56.2 us, and code 4 0.566 V without READY.
+Started warm at 0.6 V, codes 1 to 3 settle at 0.648, 0.647 and 0.625 V (development runs,
+extracted multiplier).
+
+The cause is the native's current when hot. At 70 C its I_S is many times the 27 C value,
+so the width of highest output falls to the hot corners' widths, and at those widths the
+groups that are switched off and the range bank load the pump nodes. The ideal ladder at
+tt and 70 C peaks at 0.717 V at scale 8 with 20 pF pumps and 0.699 V with 14 pF
+(`make feasibility`, results/feasibility.md), so the ideal ladder leaves 17 mV for every
+loss of the IP. With 30 and 40 pF pumps it peaks at 0.732 and 0.740 V, and with 40 pF of
+storage and 20 pF pumps at 0.735 V (feasibility bench, development runs, the storage on a
+scratch copy of the bench).
+
+The IP's losses at code 1, on schematic copies started warm at 0.6 V (rect at tt and 70 C,
+development runs), against 0.663 V for the schematic as it is:
+
+| Removed from the copy | Output (V) | Gain (mV) |
+|---|---|---|
+| the off groups' switches (G1 and G2 of every diode) | 0.672 | 9.1 |
+| of those, the natives at N1 to N3 alone | 0.669 | 6.2 |
+| of those, the LVT PMOS at VOUT alone | 0.665 | 1.9 |
+| of those, the LVT NMOS at GND alone | 0.664 | 1.0 |
+| the off groups, diodes and switches | 0.680 | 17.3 |
+| the range bank's diodes, switches and shorts | 0.668 | 5.0 |
+| the off groups and the range bank | 0.684 | 21.4 |
+| the same, with the load lowered by the 61 nA that limiter, detector and range select draw at 0.65 V | 0.690 | 27.1 |
+
+Even with nothing but the groups that code 1 turns on, the schematic reaches 0.690 V, and
+extraction costs about 15 mV at this code (0.648 V warm on the extracted multiplier). So
+0.70 V needs a multiplier without its trim groups or range bank, which the specification
+requires. Pump capacitors of 40 pF, twice the present and beyond the MIM budget, give
+0.683 V on the same schematic. Start-up follows the settled level, since the rail nears READY's rise of 0.61 V
+on a slow tail. Attempts, each on a schematic copy at code 1, from empty unless noted
+(rect at tt and 70 C, development runs):
+
+1. Pump capacitors of 27.5 pF from storage capacitors of 10 pF, with the same MIM total:
+   0.644 V and READY at 49.2 us against 0.658 V and 40.9 us for the schematic as it is. fs_cold at code 7 fell from
+   0.714 to 0.712 V and ss_cold from 0.795 to 0.793 V, with READY 2 us later at both.
+   Storage counts for more than the pumps when hot: storage of 10 pF with 20 pF pumps gave
+   0.628 V and READY at 54.8 us. Not adopted.
+2. Storage capacitors of 25 pF from pumps of 16.25 pF, with the same MIM total: 0.657 V
+   started warm, against 0.663 V. Storage beyond the MIM budget raises the level but delays
+   READY, since the start fills more charge: 0.665 V and 41.2 us at 30 pF, 0.668 V and
+   43.0 us at 40 pF. Not adopted.
+3. Shorts on the trim groups, as the range bank has: each group's DC terminal tied to its
+   pump node by a native gated from the complement of its line, so that no off group
+   rectifies into a floating node. 0.652 V and READY at 44.0 us (0.656 V started warm),
+   and at fs_cold at code 7 0.709 V with READY at 58.6 us against 0.714 V and 26.5 us. The
+   shorts' junctions on the pump nodes cost more than the off groups' rectification. Not
+   adopted.
+
+Both rows stay listed with the trim rule's figures, and the circuit is unchanged.

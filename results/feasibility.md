@@ -40,6 +40,34 @@ Eight diode-connected natives (sky130_fd_pr__nfet_03v3_nvt, L = 0.9 um, body on 
 
 At 14 pF, fs_cold reaches 0.70 V from scale 19.3 and ss_cold keeps 20 % up to scale 25.3, so the full scale must lie between 19.3 and 25.3 before any switch drop, wire load or extraction.
 
+### Typical transistors at 70 C
+
+The locked corners pair typical transistors with 27 C only. These runs take the typical section at 70 C, the top of the specification's temperature range, with typical resistors and capacitors, over a scale set of their own.
+
+| Pumps (pF) | Highest output (V) | At scale | Efficiency there (%) | 0.70 V for scales |
+|---|---|---|---|---|
+| 7 | 0.644 | 4 | 8.5 | none |
+| 14 | 0.699 | 6.5 | 6.4 | none |
+| 20 | 0.717 | 8 | 5.5 | 4.4 to 11.0 |
+
+| Scale | 7 pF | 14 pF | 20 pF |
+|---|---|---|---|
+| 1 | 0.483 V, 12.6 % | 0.491 V, 12.8 % | 0.493 V, 12.8 % |
+| 1.4 | 0.545 V, 12.6 % | 0.557 V, 12.7 % | 0.559 V, 12.8 % |
+| 2 | 0.597 V, 11.7 % | 0.614 V, 11.9 % | 0.617 V, 11.9 % |
+| 2.3 | 0.612 V, 11.1 % | 0.632 V, 11.4 % | 0.636 V, 11.4 % |
+| 2.7 | 0.627 V, 10.5 % | 0.651 V, 10.7 % | 0.656 V, 10.8 % |
+| 3.2 | 0.638 V, 9.6 % | 0.668 V, 9.9 % | 0.674 V, 10.0 % |
+| 4 | 0.644 V, 8.5 % | 0.685 V, 8.8 % | 0.693 V, 8.9 % |
+| 5 | 0.638 V, 7.3 % | 0.696 V, 7.7 % | 0.708 V, 7.8 % |
+| 6.5 | 0.609 V, 5.9 % | 0.699 V, 6.4 % | 0.717 V, 6.5 % |
+| 8 | 0.559 V, 4.9 % | 0.692 V, 5.4 % | 0.717 V, 5.5 % |
+| 9.4 | 0.496 V, 4.1 % | 0.678 V, 4.7 % | 0.711 V, 4.8 % |
+| 11 | 0.413 V, 3.4 % | 0.655 V, 4.0 % | 0.700 V, 4.2 % |
+| 13 | 0.324 V, 2.9 % | 0.615 V, 3.4 % | 0.678 V, 3.6 % |
+| 16 | 0.235 V, 2.3 % | 0.533 V, 2.6 % | 0.632 V, 2.8 % |
+| 19 | 0.177 V, 1.9 % | 0.434 V, 2.1 % | 0.568 V, 2.3 % |
+
 ### Comparison with the kit's measured device facts
 
 A difference is the distance from the facts' value or range, relative to it. Differences of more than 3% are explained below the table.
