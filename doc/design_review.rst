@@ -229,8 +229,9 @@ Review of the revised plan
        for signoff/multiplier.toml; the trim's in-place characterisation then held the
        switch lines at range select's operating point instead of simulating range select
        in every DC sweep (doc/failures.md, rect's time-out at ff_hot in the low range), and
-       .ci/run on commit 786c540 took 2466 s (41.1 minutes), still past the 30-minute aim
-       (listed as ci_time in signoff/pending).
+       .ci/run took 2466 s (41.1 minutes) on commit 786c540 and 2337 s on commit 2f83497,
+       with rect at typical transistors and 70 C, still past the 30-minute aim (listed as
+       ci_time in signoff/pending).
    * - 26
      - The base groups alone cannot carry the rail past 0.75 V at fs_cold.
      - minor

@@ -149,8 +149,8 @@ Still open, each with its attempts in doc/failures.md and its row in signoff/pen
 - model_agreement at sf_hot, 31.6 mV against 30 with the multiplier extracted.
 - vout_low and startup at typical transistors and 70 C, which no locked corner covers
   (the project rows vout_low_tt_70c and startup_tt_70c): at the trim rule's code 1 the rail
-  settles at 0.643 V and READY comes at 46.7 us (rect, development run, extracted
-  multiplier). The ideal ladder there peaks at 0.717 V with 20 pF pumps
+  settles at 0.643 V and READY comes at 46.7 us (rect in the CI run of commit 2f83497,
+  extracted multiplier). The ideal ladder there peaks at 0.717 V with 20 pF pumps
   (results/feasibility.md), and the off trim groups, the range bank, the rail's loads and
   extraction cost the IP more than that margin.
 - the off level (-0.41 to -0.60 V at 200 and 300 mV, -0.46 to -0.69 V at 1 V, rect in the
