@@ -358,9 +358,10 @@ stand in signoff/pending.
      - Range capacitors of 43.8 pF.
      - MIM total in the README.
    * - 40
-     - Typical transistors at 70 C, first condition: 0.648 V at best, READY after 46 us.
+     - Typical transistors at 70 C, first condition: 0.643 V and READY after 46.7 us (rect
+       in CI, extracted).
      - serious
-     - Out of reach beside the required trim groups and range bank; three attempts recorded.
+     - Out of reach beside the required trim groups and range bank; three attempts.
      - vout_low_tt_70c and startup_tt_70c (listed); ``make feasibility``
 
 Model checks

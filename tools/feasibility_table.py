@@ -440,14 +440,14 @@ def summary_table(summaries, pump):
     return lines
 
 
+def point_text(record):
+    return "below the load" if record["vout"] is None else f"{record['vout']:.3f} V, {record['efficiency']:.1f} %"
+
+
 def grid_table(records, pump, scales):
     lines = ["| Scale | " + " | ".join(CORNERS) + " |", "|---" * (len(CORNERS) + 1) + "|"]
     for scale in scales:
-        cells = []
-        for corner in CORNERS:
-            record = records[(corner, pump, scale)]
-            cells.append("below the load" if record["vout"] is None
-                         else f"{record['vout']:.3f} V, {record['efficiency']:.1f} %")
+        cells = [point_text(records[(corner, pump, scale)]) for corner in CORNERS]
         lines.append(f"| {scale:g} | " + " | ".join(cells) + " |")
     return lines
 
@@ -476,11 +476,7 @@ def typical_hot_lines(records, pumps, scales):
                      f"{window_text(window)} |")
     lines += ["", "| Scale | " + " | ".join(f"{pump:g} pF" for pump in pumps) + " |", "|---" * (len(pumps) + 1) + "|"]
     for scale in scales:
-        cells = []
-        for pump in pumps:
-            record = records[("tt", pump, scale)]
-            cells.append("below the load" if record["vout"] is None
-                         else f"{record['vout']:.3f} V, {record['efficiency']:.1f} %")
+        cells = [point_text(records[("tt", pump, scale)]) for pump in pumps]
         lines.append(f"| {scale:g} | " + " | ".join(cells) + " |")
     return lines + [""]
 

@@ -664,7 +664,7 @@ Typical transistors at 70 C lie inside the specification's 0 to 70 C, but no loc
 covers them. There the first condition misses both its output and its start-up: the trim
 rule picks code 1 and the rail settles at 0.643 V from empty with READY at 46.7 us
 (vout_low_tt_70c and startup_tt_70c, rect at tt with temp = 70, extracted multiplier,
-development run). The model gives 0.666 V at that code. From empty code 2 gives 0.643 V
+development run). The model gives 0.666 V at that code in the same run. From empty code 2 gives 0.643 V
 and READY at 46.3 us, code 3 0.621 V and 56.2 us, and code 4 0.566 V without READY.
 Started warm at 0.6 V, codes 1 to 3 settle at 0.648, 0.647 and 0.625 V (development runs,
 extracted multiplier).
