@@ -1,7 +1,8 @@
 detector thresholds on a slow ramp and a brown-out
 * Halving the slow ramp (0.32 V in 3 ms against 1.5 ms) moved the rise by -1.5 mV and the slow
 * fall by -2.5 mV at tt, and by -1.1 and -5.1 mV at fs_cold, with nominal devices. The rate
-* memory makes the slow fall read slightly high, and the brown-out fall bounds the fast case.
+* memory makes the slow fall read slightly high. The brown-out falls at 50 mV/us, the fastest
+* rate at which the fall is held, since a faster fall lets READY go at a lower rail.
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * rail and its 20 pF

@@ -11,8 +11,8 @@ XCT VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5 ; 40 fF, trims TAP to a smal
 
 * rate memory
 * XB is VOUT while READY is low and GND while it is high. The capacitor therefore makes TAP
-* lead a rising rail (READY late, never early) and lag a falling one (READY early on a brown-out),
-* and each edge of READY kicks TAP the way that confirms it. The kick decays in a few us.
+* lead a rising rail (READY late, never early) and lag a falling one, and each edge of READY
+* kicks TAP the way that confirms it. The kick decays in a few us.
 XCX XB TAP sky130_fd_pr__cap_mim_m3_1 w=8 l=8 ; 128 fF, about 1 us of lag with the divider
 
 * threshold pair

@@ -363,6 +363,12 @@ stand in signoff/pending.
      - serious
      - Out of reach beside the required trim groups and range bank; three attempts.
      - vout_low_tt_70c and startup_tt_70c (listed); ``make feasibility``
+   * - 41
+     - On a carrier loss at tt READY falls at 0.34 V (1 uA), or stays asserted below
+       0.48 V until the carrier returns (10 uA). Development runs, extracted.
+     - serious
+     - None yet. The detector's rebuild.
+     - ready_fall_carrier_loss (listed)
 
 Model checks
 ------------

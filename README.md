@@ -44,7 +44,14 @@ build/signoff/pico_doubler). The Origin column says where each row's figures com
 "extracted" rows come from benches that hold the multiplier, which simulate its extracted
 layout with the other blocks' schematics; "schematic" rows from benches without the
 multiplier; "model" from the real-number model. The rect rows start from an empty output
-with the code that the model's trim rule picks at each corner, shown in the first row.
+with the code that the model's trim rule picks at each corner, shown in the first row, and
+run 100 us, or 200 us where the rail still moves (ff_hot and sf_hot). At sf_hot the start
+is slow. The rail stays below 0.2 V for the first 51 us, is at 0.51 V after 100 us and
+settles at 0.530 V in the longer run (rect at sf_hot in a development run on commit
+d17629f, extracted multiplier, which repeats the sign-off run's 0.530 V and 3.65 %). Where
+even the longer run has not settled, rect takes the settled figures from a run started at
+the model's node levels and says so in its log. No corner needed that in development runs
+of rect at the five corners on the same commit.
 Detector figures are the range or the worst of 30 mismatch samples. A figure in bold misses
 its row. signoff 1.6c stops its spec check at the locked efficiency row (see Sign-off
 below), so the rows after it are judged from signoff's own table by tools/unjudged_rows.py.
@@ -60,7 +67,7 @@ below), so the rows after it are judged from signoff's own table by tools/unjudg
 | vout_limit, 1 V, both ranges (V) | at most 1.90 | extracted | 1.670 | 1.772 | 1.531 | 1.731 | 1.593 |
 | startup (us) | at most 40 | extracted | 19.7 | 32.0 | **not asserted** | 36.3 | **not asserted** |
 | ready_rise (V) | 0.48 to 0.68 | schematic | 0.583 to 0.642 | 0.579 to 0.627 | 0.584 to 0.643 | 0.597 to 0.652 | 0.562 to 0.627 |
-| ready_fall, lowest (V) | at least 0.45 | schematic | 0.528 | 0.488 | 0.517 | 0.557 | 0.479 |
+| ready_fall, lowest, rail falling at up to 50 mV/us (V) | at least 0.45 | schematic | 0.528 | 0.488 | 0.517 | 0.557 | 0.479 |
 | ready_hysteresis, lowest (mV) | at least 30 | schematic | 48.9 | 48.8 | 59.3 | 34.8 | 71.0 |
 | idle_current (nA) | at most 150 at tt | schematic | 98.1 | | | | |
 | limiter_stability (deg) | at least 45 | schematic | 84.7 | 83.2 | 88.8 | 80.0 | 91.5 |
@@ -86,6 +93,18 @@ below), so the rows after it are judged from signoff's own table by tools/unjudg
 | off level, 200 mV, 1 uA (V), no row | -0.25 to -0.40 in the plan | extracted | -0.496 | -0.489 | -0.451 | -0.466 | -0.440 |
 | off level to -0.25 V, 200 mV (us), no row | at most 2 in the plan | extracted | 0.88 | **2.68** | 0.68 | **4.48** | 0.58 |
 | range select's draw, 200 mV (nW), no row | 20 in the plan | extracted | 96.4 | **22.9** | 259 | 15.5 | 364 |
+
+READY's fall holds for a rail that falls at up to 50 mV/us, as on the detector deck's
+brown-out. When the carrier stops, the rail falls faster than the load alone takes it.
+With a 1 uA load (tt, 200 mV, low range, code 6) it falls at 113 to 70 mV/us from 0.6 to
+0.45 V, and READY falls with the rail at 0.34 V, below 0.45 V. With a 10 uA load (tt,
+300 mV, high range, code 7) READY does not fall before the rail is nearly empty (0.12 V
+after a loss of 10 us), and it still reads as asserted, with the rail below 0.48 V, until
+1.1 us after the carrier has returned. These come from development runs on commit d17629f
+of rect's transient deck with the carrier switched off (extracted multiplier,
+doc/failures.md, READY on a carrier loss). The model's READY falls at the detector's
+slow-ramp fall at any rate, so on a carrier loss it falls earlier than the transistors'
+READY.
 
 The multiplier's own configuration, signoff/multiplier.toml, passes (SIGNOFF PASS): no DRC
 error in Magic or KLayout, LVS matched (91 devices, 15 ports), and trim_switch_drop
@@ -164,7 +183,7 @@ corners' best width lies at the base while fs_cold needs code 7.
 Away from the five corners but inside the specification's 0 to 70 C, `make crossings`
 (results/crossings.md, schematic, made on the previous multiplier) finds the detector
 without a fall on the brown-out at sf at 0 C and short of hysteresis at fs at 70 C. Both
-come with the detector issue and stand in signoff/pending.
+are to be mended when the detector is rebuilt, and stand in signoff/pending.
 
 ### Records outside CI
 
@@ -219,7 +238,7 @@ catch. `make layout-png` draws the two pictures above from the GDS.
 | VOUT | out | 0.6 to 1.9 V | rectified rail, 20 pF external capacitor |
 | GND | | 0 V | ground and substrate |
 | READY | out | GND or VOUT | rail usable |
-| CODE0, CODE1, CODE2 | in | GND or VOUT | width trim, static |
+| CODE0, CODE1, CODE2 | in | GND or VOUT | width trim, static, set to the code that the trim rule picks at the temperature of use (see Real-number model), since a code picked at 0 C or 70 C can leave the rail below READY's rise at the other end |
 | RANGE | in | GND or VOUT | 0 for 1 uA, 1 for 10 uA, static |
 
 ## Real-number model
@@ -269,11 +288,21 @@ the level that a start from empty reaches; in the high range at the hot corners 
 out of the model.
 
 The trim rule takes the code with the highest model output at the range's load (200 mV
-at 1 uA, or 300 mV at 10 uA). rect simulates the transistors at that code, prints code,
-vout_model and model_error (model against the transistors, in mV), and says in its log which
-figures come from the model. The code_sweep bench runs the transistors at the model's code
-and its neighbours, going further only while the output still rises, and prints
-code_error for the two stretch rows.
+at 1 uA, or 300 mV at 10 uA). A code holds at the temperature at which the rule picked it,
+so CODE must be the code that the rule picks at the temperature of use. A code picked at
+one end of 0 to 70 C can leave the rail below READY's rise at the other end. At 200 mV,
+1 uA and the low range from empty, ff at 0 C with ff_hot's code 0 settles at 0.616 V and
+never asserts READY, where code 5, the rule's pick at 0 C, gives 0.774 V and READY at
+21.4 us. sf at 0 C with sf_hot's code 0 asserts READY only after 91.1 us, and the typical
+part at 70 C with its code 6 from 27 C holds 0.349 V and never asserts READY (rect, with
+the code set where it is not the rule's, development runs on commit d17629f, extracted
+multiplier).
+
+rect simulates the transistors at the rule's code, prints code, vout_model and model_error
+(model against the transistors, in mV), and says in its log which figures come from the
+model. The code_sweep bench runs the transistors at the model's code and its neighbours,
+going further only while the output still rises, and prints code_error for the two
+stretch rows.
 
 tests/model/pico_doubler_model_tb.sv is the model's self-checking testbench under Icarus:
 known answers of the closed-form sine law for equal diodes (within 1 mV), READY's

@@ -717,3 +717,25 @@ on a slow tail. Attempts, each on a schematic copy at code 1, from empty unless 
    adopted.
 
 Both rows stay listed with the trim rule's figures, and the circuit is unchanged.
+
+## READY on a carrier loss
+
+The detector deck holds READY's fall on a slow ramp and on a fall of 50 mV/us. When the
+carrier stops, the rail falls faster than the load alone takes it. At tt with 200 mV,
+1 uA, the low range and code 6, a carrier stopped over 1 us takes the rail from 0.766 V
+down at 113 mV/us through 0.6 V and 70 mV/us through 0.45 V, and READY falls with the rail
+at 0.338 V. In the high range at tt (300 mV, 10 uA, code 7) a loss of 10 us takes the rail
+from 1.052 V to 0.123 V while READY stays asserted. READY falls 1.1 us after the carrier
+is back, with the rail rising through 0.415 V, so it reads as asserted with the rail below
+0.48 V for 8.1 us. These are development runs of rect's transient deck with the carrier
+switched off, on the extracted multiplier.
+
+The detector alone (copies of the detector deck with nominal devices at tt, the 20 pF
+discharged from 0.9 V, schematic) falls at 0.597 V at 52 mV/us, 0.547 V at 76 mV/us and
+0.361 V at 100 mV/us, and does not fall at 149 mV/us. The pair's output switches with the
+rail at 0.66 V at both 52 and 100 mV/us, and READY follows 1.4 and 3.0 us later. The gain
+stage's load is a copy of the bias, a few nanoamperes that shrink with the rail, so the
+gain stage's output falls slowly and READY trails a fast fall. The circuit is unchanged.
+The fall is to be mended when the detector is rebuilt with the Schmitt trigger that the
+specification asks for, and the case is listed in signoff/pending as
+ready_fall_carrier_loss.
