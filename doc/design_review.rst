@@ -365,10 +365,10 @@ stand in signoff/pending.
      - vout_low_tt_70c and startup_tt_70c (listed); ``make feasibility``
    * - 41
      - On a carrier loss at tt READY falls at 0.34 V (1 uA), or stays asserted below
-       0.48 V until the carrier returns (10 uA). Development runs, extracted.
+       0.48 V until the carrier returns (10 uA).
      - serious
      - None yet. The detector's rebuild.
-     - ready_fall_carrier_loss (listed)
+     - Development runs with the carrier off, extracted; ready_fall_carrier_loss (listed)
 
 Model checks
 ------------

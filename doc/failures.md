@@ -664,8 +664,9 @@ Typical transistors at 70 C lie inside the specification's 0 to 70 C, but no loc
 covers them. There the first condition misses both its output and its start-up: the trim
 rule picks code 1 and the rail settles at 0.643 V from empty with READY at 46.7 us
 (vout_low_tt_70c and startup_tt_70c, rect at tt with temp = 70, extracted multiplier,
-development run). The model gives 0.666 V at that code in the same run. From empty code 2 gives 0.643 V
-and READY at 46.3 us, code 3 0.621 V and 56.2 us, and code 4 0.566 V without READY.
+development run). The model gives 0.666 V at that code in the same run. From empty code 2
+gives 0.643 V and READY at 46.3 us, code 3 0.621 V and 56.2 us, and code 4 0.566 V
+without READY.
 Started warm at 0.6 V, codes 1 to 3 settle at 0.648, 0.647 and 0.625 V (development runs,
 extracted multiplier).
 
@@ -727,8 +728,8 @@ down at 113 mV/us through 0.6 V and 70 mV/us through 0.45 V, and READY falls wit
 at 0.338 V. In the high range at tt (300 mV, 10 uA, code 7) a loss of 10 us takes the rail
 from 1.052 V to 0.123 V while READY stays asserted. READY falls 1.1 us after the carrier
 is back, with the rail rising through 0.415 V, so it reads as asserted with the rail below
-0.48 V for 8.1 us. These are development runs of rect's transient deck with the carrier
-switched off, on the extracted multiplier.
+0.48 V for 8.1 us. These are development runs on commit d17629f of rect's transient deck
+with the carrier switched off, on the extracted multiplier.
 
 The detector alone (copies of the detector deck with nominal devices at tt, the 20 pF
 discharged from 0.9 V, schematic) falls at 0.597 V at 52 mV/us, 0.547 V at 76 mV/us and
@@ -739,3 +740,18 @@ gain stage's output falls slowly and READY trails a fast fall. The circuit is un
 The fall is to be mended when the detector is rebuilt with the Schmitt trigger that the
 specification asks for, and the case is listed in signoff/pending as
 ready_fall_carrier_loss.
+
+## Trim code used away from its temperature
+
+The trim rule picks each corner's code at that corner's temperature, and a part trimmed
+once and then run across 0 to 70 C leaves that code's temperature. At 200 mV, 1 uA and the
+low range from empty (rect with the code set, development runs on commit d17629f,
+extracted multiplier), ff at 0 C with ff_hot's code 0 settles at 0.616 V without READY,
+against 0.774 V and READY at 21.4 us at code 5, the rule's pick at 0 C. sf at 0 C with
+sf_hot's code 0 asserts READY after 91.1 us, and tt at 70 C with its 27 C code 6 holds
+0.349 V without READY, against 0.643 V at code 1, the rule's pick at 70 C (rect in the
+CI run of commit 2f83497). The diodes' best width moves with temperature as well as
+process, so one code cannot serve the whole range. The fix is in how the part is used.
+CODE must be the rule's code at the temperature of use, as the README's Ports table and
+trim rule say. No row is missed, since the specification holds each row at the code that
+the model picks at that corner.
